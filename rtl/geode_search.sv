@@ -142,9 +142,9 @@ module geode_search (
     end
 
     // thermometer and binary decode
-    for (genvar k = 0; k < 31; k++) begin : g_thermometer
-        assign t[k] = (code[9:5] > k);
-    end
+    // One vector expression for t, because a driver for each bit stalls
+    // Icarus under d_cosim.
+    assign t = ~({31{1'b1}} << code[9:5]);
     assign b = code[4:0];
 
 endmodule

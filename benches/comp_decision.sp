@@ -1,0 +1,327 @@
+comp_decision -- comparator trip point, decision time and held decision
+* ==============================================================================
+* comp_decision.sp -- comparator trip, decision time and recovery
+* ==============================================================================
+
+.include $ROOT/circuits/geode_bias.sp
+.include $ROOT/circuits/geode_th.sp
+.include $ROOT/circuits/geode_comp.sp
+
+* ------------------------------------------------------------------------------
+* Stimulus parameters, moved by the control loops
+* ------------------------------------------------------------------------------
+
+* fe sits at level_first, then moves to level_second at time move
+.param level_first  = 1.2
+.param level_second = 1.2
+.param move         = 13n
+.param ref_level    = 1.2
+.csparam vdd_level  = {vdd}
+.csparam vccd_level = {vccd}
+
+* ------------------------------------------------------------------------------
+* Supplies and bias current
+* ------------------------------------------------------------------------------
+
+VDD  vdd  0 {vdd}
+VCCD vccd 0 {vccd}
+
+* ibias: 1.2 V across a kit res_high_po, mirrored in by a CCCS
+VBANDGAP bandgap 0 1.2
+XRSENSE  bandgap sense 0 sky130_fd_pr__res_high_po w=0.35 l=119
+VSENSE   sense 0 0
+FBIAS    vdd ibias VSENSE 1
+
+XBIAS ibias ib_buf ib_comp ib_dac vdd 0 geode_bias
+VBUF  vdd ib_buf 1.2
+VDAC  vdd ib_dac 1.2
+
+* ------------------------------------------------------------------------------
+* Input, track-and-hold and DAC load on ref
+* ------------------------------------------------------------------------------
+
+VIN  fe_source 0 pwl(0 {level_first} {move} {level_first} {move+0.1n} {level_second})
+RIN  fe_source fe 50
+XTH  fe held strobe vdd 0 geode_th
+
+VREF   ref_source 0 {ref_level}
+XRLOAD ref_source ref 0 sky130_fd_pr__res_high_po w=0.35 l=8
+
+* ------------------------------------------------------------------------------
+* Strobe and clk, triggers at 2 ns and 52 ns
+* ------------------------------------------------------------------------------
+
+VSTROBE strobe_source 0 pulse(0 {vdd} 2n 0.1n 0.1n 9.9n 50n)
+RSTROBE strobe_source strobe 50
+VCLK    clk_source 0 pulse(0 {vdd} 4n 0.1n 0.1n 4.9n 50n)
+RCLK    clk_source clk 50
+
+* ------------------------------------------------------------------------------
+* Comparator, loaded by a logic input on vccd
+* ------------------------------------------------------------------------------
+
+XCOMP held ref clk dout ib_comp vdd vccd 0 geode_comp
+
+XLOADP load dout vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLOADN load dout 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
++ ad=0.19 as=0.19 pd=1.88 ps=1.88
+
+* the NOR latch is bistable with both inputs low, so its operating point is pinned
+.nodeset v(xcomp.decision)=0
+
+* the trip is resolved to about 20 uV, below the default tolerance on held
+.options reltol=1e-4
+
+.control
+set noaskquit
+save v(dout) v(clk) v(held)
+let vdd_half  = vdd_level/2
+let vccd_half = vccd_level/2
+let vccd_low  = 0.2*vccd_level
+let vccd_high = 0.8*vccd_level
+
+* every vector is made here, before any analysis, so that it lives in the
+* constant plot and survives each new transient plot
+let common      = 0
+let low         = 0
+let high        = 0
+let middle      = 0
+let before      = 0
+let held_low    = 0
+let held_high   = 0
+let seen_low    = 0
+let seen_high   = 0
+let invalid     = 0
+let k           = 0
+let turn        = 0
+let polarity       = 0
+let first       = 0
+let second      = 0
+let delay       = -1
+let decide_ok   = 1
+let held_fails  = 0
+let t_worst     = 0
+let shift       = 0
+let shift_mv    = 0
+let jump        = 0
+let shift_worst = 0
+let shift_ok    = 1
+let window      = 0.05
+let direction   = vector(2)
+let direction[0] = 1
+let direction[1] = -1
+let steps       = vector(2)
+let steps[0]    = 0.3
+let steps[1]    = -0.3
+
+* ------------------------------------------------------------------------------
+* Static trip at three common modes
+* ------------------------------------------------------------------------------
+
+* trip_fe is the bisected fe level, trip_held the held voltage at clk
+let common_modes = vector(3)
+let common_modes[0] = 0.3
+let common_modes[1] = 1.2
+let common_modes[2] = 2.5
+let trip_fe   = vector(3)
+let trip_held = vector(3)
+let trip_ok   = 0*vector(3)
+let span      = 0.2
+let passes    = 14
+
+let m = 0
+while m < 3
+  let common = common_modes[m]
+  alterparam ref_level = $&common
+  let low  = common - span
+  let high = common + span
+  let held_low  = 0
+  let held_high = 0
+  let seen_low  = 0
+  let seen_high = 0
+  let invalid   = 0
+  let k = 0
+  while k < passes
+    let middle = (low + high)/2
+    alterparam level_first  = $&middle
+    alterparam level_second = $&middle
+    reset
+    tran 20p 10.2n
+    meas tran level_read find v(dout) at=10.05n
+    meas tran held_read  find v(held) at=4n
+    if level_read > vccd_high
+      let high = middle
+      let held_high = held_read
+      let seen_high = 1
+    else
+      if level_read < vccd_low
+        let low = middle
+        let held_low = held_read
+        let seen_low = 1
+      else
+        let invalid = 1
+      end
+    end
+    let k = k + 1
+  end
+  let trip_fe[m]   = (low + high)/2
+  let trip_held[m] = (held_low + held_high)/2
+  if seen_low * seen_high * (1 - invalid) > 0
+    let trip_ok[m] = 1
+  end
+  let m = m + 1
+end
+
+* ------------------------------------------------------------------------------
+* Decisions at 1 mV overdrive, both directions
+* ------------------------------------------------------------------------------
+
+* first trigger far from the trip, second 1 mV past it on the other side
+let m = 0
+while m < 3
+  let common = common_modes[m]
+  alterparam ref_level = $&common
+  let turn = 0
+  while turn < 2
+    let polarity = direction[turn]
+    let first  = trip_fe[m] - polarity*0.1
+    let second = trip_fe[m] + polarity*0.001
+    alterparam level_first  = $&first
+    alterparam level_second = $&second
+    alterparam move = 13e-9
+    reset
+    tran 20p 60.2n
+    meas tran first_read  find v(dout) at=10.05n
+    meas tran second_read find v(dout) at=60.05n
+    let delay = -1
+    if polarity > 0
+      meas tran delay trig v(clk) val=$&vdd_half rise=2 targ v(dout) val=$&vccd_half rise=1 td=50n
+      if first_read > vccd_low
+        let held_fails = held_fails + 1
+      end
+      if second_read < vccd_high
+        let held_fails = held_fails + 1
+      end
+    else
+      meas tran delay trig v(clk) val=$&vdd_half rise=2 targ v(dout) val=$&vccd_half fall=1 td=50n
+      if first_read < vccd_high
+        let held_fails = held_fails + 1
+      end
+      if second_read > vccd_low
+        let held_fails = held_fails + 1
+      end
+    end
+    if delay > 0
+      if delay > t_worst
+        let t_worst = delay
+      end
+    else
+      let decide_ok = 0
+    end
+    let turn = turn + 1
+  end
+  let m = m + 1
+end
+
+* ------------------------------------------------------------------------------
+* Trip after a 300 mV step just before the strobe
+* ------------------------------------------------------------------------------
+
+* the step edge ends 0.5 ns before the strobe edge starts
+let passes = 12
+
+let m = 0
+while m < 3
+  let common = common_modes[m]
+  alterparam ref_level = $&common
+  alterparam move = 1.4e-9
+  let turn = 0
+  while turn < 2
+    let low  = trip_fe[m] - window
+    let high = trip_fe[m] + window
+    let held_low  = 0
+    let held_high = 0
+    let seen_low  = 0
+    let seen_high = 0
+    let invalid   = 0
+    let k = 0
+    while k < passes
+      let middle = (low + high)/2
+      let before = middle - steps[turn]
+      alterparam level_first  = $&before
+      alterparam level_second = $&middle
+      reset
+      tran 20p 10.2n
+      meas tran level_read find v(dout) at=10.05n
+      meas tran held_read  find v(held) at=4n
+      if level_read > vccd_high
+        let high = middle
+        let held_high = held_read
+        let seen_high = 1
+      else
+        if level_read < vccd_low
+          let low = middle
+          let held_low = held_read
+          let seen_low = 1
+        else
+          let invalid = 1
+        end
+      end
+      let k = k + 1
+    end
+    if seen_low * seen_high * (1 - invalid) > 0
+      let shift = abs((held_low + held_high)/2 - trip_held[m])
+      let jump = steps[turn]
+      let shift_mv = 1000*shift
+      echo "step $&jump V at common mode $&common V: trip moves $&shift_mv mV"
+      if shift > shift_worst
+        let shift_worst = shift
+      end
+    else
+      let shift_ok = 0
+    end
+    let turn = turn + 1
+  end
+  let m = m + 1
+end
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+
+let m = 0
+while m < 3
+  let common = common_modes[m]
+  let offset = 1000*(trip_held[m] - common)
+  let pedestal = 1000*(trip_held[m] - trip_fe[m])
+  let bracketed = trip_ok[m]
+  echo "common mode $&common V: trip held - ref $&offset mV, held - fe $&pedestal mV, bracketed $&bracketed"
+  let m = m + 1
+end
+
+echo "dout_held_fails = $&held_fails"
+
+if decide_ok > 0
+  let t_dec_ns = 1e9*t_worst
+  echo "t_dec_ns = $&t_dec_ns"
+else
+  echo "error: a 1 mV decision gave no dout edge, t_dec_ns not measured"
+end
+
+if trip_ok[1] > 0
+  let offset_mv = 1000*(trip_held[1] - 1.2)
+  echo "offset_mv = $&offset_mv"
+else
+  echo "error: trip at 1.2 V not bracketed, offset_mv not measured"
+end
+
+if shift_ok * trip_ok[0] * trip_ok[1] * trip_ok[2] > 0
+  let trip_shift_mv = 1000*shift_worst
+  echo "trip_shift_mv = $&trip_shift_mv"
+else
+  echo "error: stepped trip not bracketed, trip_shift_mv not measured"
+end
+.endc
+
+.end

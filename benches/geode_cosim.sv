@@ -1,0 +1,138 @@
+// =============================================================================
+// geode_cosim.sv -- timing generator and search controller for d_cosim
+// =============================================================================
+
+`timescale 1ps / 1ps
+
+// Record shapes are set at compile time (see the Makefile), because d_cosim
+// passes no parameters to the Verilog side.
+`ifndef POINTS
+`define POINTS 5
+`endif
+`ifndef TRIGGER_NS
+`define TRIGGER_NS 50
+`endif
+`ifndef PHASE_STEP_PS
+`define PHASE_STEP_PS 0
+`endif
+`ifndef CAL_POINTS
+`define CAL_POINTS 2
+`endif
+`ifndef FIRST_RUNG
+`define FIRST_RUNG 1
+`endif
+`ifndef START_NS
+`define START_NS 20
+`endif
+
+module geode_cosim (
+    input  logic [0:0]  sense,
+    output logic [30:0] thermometer,
+    output logic [11:0] control
+);
+
+    localparam int POINTS       = `POINTS;
+    localparam int TRIGGER_PS   = `TRIGGER_NS * 1000;
+    localparam int PHASE_STEP   = `PHASE_STEP_PS;
+    localparam int CAL_POINTS   = `CAL_POINTS;
+    localparam int START_PS     = `START_NS * 1000;
+
+    // trigger timing from the strobe's rising edge, ps
+    localparam int CLK_RISE_PS    = 2000;
+    localparam int CLK_FALL_PS    = 7000;
+    localparam int SCLK_RISE_PS   = 8000;
+    localparam int STROBE_FALL_PS = 10000;
+
+    logic        strobe = 1'b0;
+    logic        clk = 1'b0;
+    logic        sclk = 1'b0;
+    logic        rst_n;
+    logic        error = 1'b0;
+    logic        finished = 1'b0;
+    logic [2:0]  level = 3'd0;
+    logic        calibrate;
+    logic [9:0]  code;
+    logic [30:0] t;
+    logic [4:0]  b;
+    logic        point_done;
+    logic [9:0]  result;
+    logic        clip;
+    logic        timeout;
+
+    int point = 0;
+    int trigger = 0;
+    int decisions_in_point = 0;
+    int record_file;
+
+    assign calibrate = (point < CAL_POINTS);
+    // The Icarus shim of d_cosim handles at most 32 bits a port, so the
+    // thermometer lines leave on a vector of their own.
+    assign thermometer = t;
+    assign control     = {error, finished, level, strobe, clk, b};
+
+    geode_search search (
+        .sclk         (sclk),
+        .rst_n        (rst_n),
+        .dout         (sense[0]),
+        .record_start (1'b0),
+        .calibrate    (calibrate),
+        .first_rung   (2'(`FIRST_RUNG)),
+        .n_comp       (6'd1),
+        .code         (code),
+        .t            (t),
+        .b            (b),
+        .point_done   (point_done),
+        .result       (result),
+        .clip         (clip),
+        .timeout      (timeout)
+    );
+
+    // trigger sequence
+    // Each strobe is placed on an absolute grid, so a phase step moves only
+    // the strobes of later points and the probed waveform keeps its phase.
+    initial begin
+        longint strobe_at;
+        rst_n = 1'b0;
+        record_file = $fopen("points.txt", "w");
+        $fdisplay(record_file, "# point code clip timeout decisions strobe_ns");
+        #1000 rst_n = 1'b1;
+
+        while (point < POINTS && !error) begin
+            strobe_at = longint'(START_PS) + longint'(trigger) * TRIGGER_PS
+                        + longint'(point) * PHASE_STEP;
+            #(strobe_at - $time);
+            strobe = 1'b1;
+            #(CLK_RISE_PS);
+            clk = 1'b1;
+            #(CLK_FALL_PS - CLK_RISE_PS);
+            clk = 1'b0;
+            #(SCLK_RISE_PS - CLK_FALL_PS);
+            if ($isunknown(sense[0])) begin
+                $display("ERROR geode_cosim: unknown dout at sclk, trigger %0d", trigger);
+                error = 1'b1;
+            end
+            sclk = 1'b1;
+            #(STROBE_FALL_PS - SCLK_RISE_PS);
+            strobe = 1'b0;
+            sclk = 1'b0;
+            trigger++;
+        end
+
+        finished = 1'b1;
+        $fclose(record_file);
+    end
+
+    // point bookkeeping
+    always @(posedge sclk) begin
+        #1;
+        decisions_in_point++;
+        if (point_done) begin
+            $fdisplay(record_file, "%0d %0d %0d %0d %0d %0.3f", point, result, clip, timeout,
+                      decisions_in_point, ($realtime - SCLK_RISE_PS - 1) / 1000.0);
+            decisions_in_point = 0;
+            point++;
+            level = 3'(point);
+        end
+    end
+
+endmodule

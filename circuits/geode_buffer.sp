@@ -1,0 +1,96 @@
+* ==============================================================================
+* geode_buffer.sp -- PMOS then NMOS follower, shifting the probe up
+* ==============================================================================
+
+.subckt geode_buffer probe fe ib_buf vdd vss
+
+* ------------------------------------------------------------------------------
+* Bias from ib_buf
+* ------------------------------------------------------------------------------
+
+* mirrors use one 5 um PMOS finger and one 10 um NMOS finger at L = 1 as the unit
+
+* diode for the 10 uA sunk at ib_buf
+XMPD   ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1
++ ad=3 as=3 pd=11.2 ps=11.2
+
+* PMOS gate line, corner near 800 Hz
+XRP    ib_buf pgate vss sky130_fd_pr__res_high_po w=0.35 l=50
+XCP    pgate vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* 10 uA copy into the NMOS diode
+XMPM   nref pgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1
++ ad=3 as=3 pd=11.2 ps=11.2
+XMND   nref nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1
++ ad=6 as=6 pd=21.2 ps=21.2
+
+* The sink gate line moves fe 1.35 mV per mV, and a step pushes charge into it
+* through the sink's Cgd, so it carries the largest capacitor.
+XRN    nref ngate vss sky130_fd_pr__res_high_po w=0.35 l=50
+XCN    ngate vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* NMOS cascode gate, sink just saturated at the bottom of range B
+XMPN   ncas_ref pgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1
++ ad=3 as=3 pd=11.2 ps=11.2
+XMNB   ncas_ref ncas_ref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8
++ ad=0.6 as=0.6 pd=3.2 ps=3.2
+XRNC   ncas_ref ncas vss sky130_fd_pr__res_high_po w=0.35 l=50
+XCNC   ncas vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* PMOS cascode gate, shares the 4.5 V headroom at probe = 2.1 V
+XMNP   pcas_ref ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1
++ ad=6 as=6 pd=21.2 ps=21.2
+XMPB   pcas_ref pcas_ref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1.5
++ ad=0.6 as=0.6 pd=3.2 ps=3.2
+XRC    pcas_ref pcas vss sky130_fd_pr__res_high_po w=0.35 l=50
+XCC    pcas vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* ------------------------------------------------------------------------------
+* PMOS follower
+* ------------------------------------------------------------------------------
+
+* source, 42 units for 420 uA
+XMPCS  pmid pgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=210 l=1 nf=42
++ ad=63 as=66 pd=235.2 ps=246.4
+
+* The cascode keeps pfollow's swing off the source's Cgd, so the step leaves
+* no charge on pgate.
+XMPCC  pfollow pcas pmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=6
++ ad=18 as=24 pd=63.6 ps=84.8
+
+* follower in its own n-well tied to its source, Vsg near 1.45 V sets the shift
+XMPF   vss probe pfollow pfollow sky130_fd_pr__pfet_g5v0d10v5 w=72 l=1 nf=8
++ ad=21.6 as=27 pd=76.8 ps=96
+
+* ------------------------------------------------------------------------------
+* NMOS follower
+* ------------------------------------------------------------------------------
+
+* follower in an isolated p-well tied to its source, near weak inversion for gm
+XMNF   vdd pfollow fe fe sky130_fd_pr__nfet_g5v0d10v5 w=160 l=1 nf=16
++ ad=48 as=54 pd=169.6 ps=190.8
+
+* sink, 34 units for 340 uA, low Vov for fe down to 0.4 V
+XMNS   nmid ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=340 l=1 nf=34
++ ad=102 as=108 pd=360.4 ps=381.6
+
+* cascode, short and wide to stay saturated at the bottom of range B
+XMNK   fe ncas nmid vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8
++ ad=24 as=30 pd=84.8 ps=106
+
+* ------------------------------------------------------------------------------
+* Estimated wire and well loads
+* ------------------------------------------------------------------------------
+
+* n-well of the PMOS follower and p-well over deep n-well of the NMOS follower
+CWPFOLLOW pfollow  vss 15f
+CWFE      fe       vss 30f
+CWPROBE   probe    vss 5f
+CWPGATE   pgate    vss 5f
+CWNGATE   ngate    vss 5f
+CWPCAS    pcas     vss 5f
+CWNCAS    ncas     vss 5f
+CWPMID    pmid     vss 5f
+CWNMID    nmid     vss 5f
+
+.ends geode_buffer

@@ -1,0 +1,146 @@
+* ==============================================================================
+* geode_comp.sp -- preamplifier, StrongARM latch and NOR latch
+* ==============================================================================
+
+.subckt geode_comp held ref clk dout ib_comp vdd vccd vss
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+
+* diode for the 10 uA sunk at ib_comp
+XMDIODE ib_comp ib_comp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1
++ ad=3 as=3 pd=11.2 ps=11.2
+* low Vov keeps the tail in saturation at a common mode of 2.6 V and 4.5 V
+
+* gate line filter, decoupled to vdd
+XRGATE ib_comp bias_gate vss sky130_fd_pr__res_high_po w=0.35 l=40
+XCGATE bias_gate vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* ------------------------------------------------------------------------------
+* Preamplifier
+* ------------------------------------------------------------------------------
+
+* tail, 10:1 from the diode
+XMTAIL pre_tail bias_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1
++ ad=30 as=30 pd=62 ps=62
+
+* input pair in its own well tied to the tail
+XMHELD pair_held held pre_tail pre_tail sky130_fd_pr__pfet_g5v0d10v5 w=32 l=0.8
++ ad=9.6 as=9.6 pd=21.2 ps=21.2
+* area sets offset near 3.4 mV sigma, width sets about 35 fF at held
+XMREF  pair_ref  ref  pre_tail pre_tail sky130_fd_pr__pfet_g5v0d10v5 w=32 l=0.8
++ ad=9.6 as=9.6 pd=21.2 ps=21.2
+
+* Cascodes with grounded gates hold the pair drains near 1.1 V, so the
+* latch kick and the output swing stay off held and ref. Each sits in its
+* own well tied to its source to keep the pair in saturation at held = 0.3 V.
+XMCASCH pre_held vss pair_held pair_held sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5
++ ad=6 as=6 pd=13 ps=13
+XMCASCR pre_ref  vss pair_ref  pair_ref  sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5
++ ad=6 as=6 pd=13 ps=13
+
+* loads, gain near 4 with outputs resting near 0.5 V
+XRHELD pre_held vss vss sky130_fd_pr__res_high_po w=1 l=28
+XRREF  pre_ref  vss vss sky130_fd_pr__res_high_po w=1 l=28
+
+* ------------------------------------------------------------------------------
+* StrongARM latch
+* ------------------------------------------------------------------------------
+
+* clock inverter
+XMCLKP clk_bar clk vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
++ ad=2.4 as=2.4 pd=9.2 ps=9.2
+XMCLKN clk_bar clk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
++ ad=1.2 as=1.2 pd=5.2 ps=5.2
+
+XMSWITCH latch_tail clk_bar vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
++ ad=2.4 as=2.4 pd=9.2 ps=9.2
+
+* input pair
+XMINHELD node_held pre_held latch_tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5
++ ad=2.4 as=2.4 pd=9.2 ps=9.2
+XMINREF  node_ref  pre_ref  latch_tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5
++ ad=2.4 as=2.4 pd=9.2 ps=9.2
+
+* cross-coupled pairs
+XMCROSSPH out_held out_ref  node_held vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
++ ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMCROSSPR out_ref  out_held node_ref  vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
++ ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMCROSSNH out_held out_ref  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
++ ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMCROSSNR out_ref  out_held vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
++ ad=0.6 as=0.6 pd=3.2 ps=3.2
+
+* reset to vss while clk is low
+XMRESETOH out_held  clk_bar vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
++ ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMRESETOR out_ref   clk_bar vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
++ ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMRESETNH node_held clk_bar vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
++ ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMRESETNR node_ref  clk_bar vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
++ ad=0.6 as=0.6 pd=3.2 ps=3.2
+
+* ------------------------------------------------------------------------------
+* NOR set-reset latch
+* ------------------------------------------------------------------------------
+
+* both inputs low at reset, so the latch holds the decision after clk falls
+
+* decision = nor(out_ref, decision_bar)
+XMNORP1 nor_mid    out_ref      vdd     vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
++ ad=2.4 as=2.4 pd=9.2 ps=9.2
+XMNORP2 decision   decision_bar nor_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
++ ad=2.4 as=2.4 pd=9.2 ps=9.2
+XMNORN1 decision   out_ref      vss     vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
++ ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMNORN2 decision   decision_bar vss     vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
++ ad=0.6 as=0.6 pd=3.2 ps=3.2
+
+* decision_bar = nor(out_held, decision)
+XMNORBARP1 nor_bar_mid  out_held vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
++ ad=2.4 as=2.4 pd=9.2 ps=9.2
+XMNORBARP2 decision_bar decision nor_bar_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
++ ad=2.4 as=2.4 pd=9.2 ps=9.2
+XMNORBARN1 decision_bar out_held vss         vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
++ ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMNORBARN2 decision_bar decision vss         vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
++ ad=0.6 as=0.6 pd=3.2 ps=3.2
+
+* ------------------------------------------------------------------------------
+* Level-down inverter
+* ------------------------------------------------------------------------------
+
+* thick gate oxide takes the vdd swing at its input
+XMOUTP dout decision_bar vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
++ ad=2.4 as=2.4 pd=9.2 ps=9.2
+XMOUTN dout decision_bar vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
++ ad=1.2 as=1.2 pd=5.2 ps=5.2
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+
+CWHELD     held         vss 5f
+CWREF      ref          vss 5f
+CWCLK      clk          vss 5f
+CWBIAS     ib_comp      vss 10f
+CWGATE     bias_gate    vss 5f
+CWTAIL     pre_tail     vss 5f
+CWPREHELD  pre_held     vss 5f
+CWPREREF   pre_ref      vss 5f
+CWPAIRH    pair_held    vss 2f
+CWPAIRR    pair_ref     vss 2f
+CWCLKBAR   clk_bar      vss 5f
+CWLTAIL    latch_tail   vss 2f
+CWNODEH    node_held    vss 2f
+CWNODER    node_ref     vss 2f
+CWOUTH     out_held     vss 3f
+CWOUTR     out_ref      vss 3f
+CWDEC      decision     vss 2f
+CWDECBAR   decision_bar vss 2f
+CWDOUT     dout         vss 5f
+
+.ends geode_comp
