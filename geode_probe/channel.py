@@ -1,0 +1,94 @@
+# ==============================================================================
+# channel.py -- figures of the whole-channel benches
+# ==============================================================================
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from geode_probe import RecordError
+from geode_probe.calibration import calibrate, offset_mv
+from geode_probe.records import read_levels, read_points
+from geode_probe.sinefit import fit_sine, sfdr_db, sndr_db
+
+# level order of a DC record: range ends, then 1/4, 1/2 and 3/4 of the range
+DC_POINTS = 5
+MIDSCALE = 3
+
+
+def dc_codes(points, levels, vofs):
+    """Codes, flags and offset before calibration of a DC record."""
+    if len(points) != DC_POINTS or len(levels) != DC_POINTS:
+        raise RecordError(f"a DC record holds {DC_POINTS} points, got {len(points)} "
+                          f"points and {len(levels)} levels")
+    return {
+        "code_lo": points[0].code,
+        "code_hi": points[1].code,
+        "code_mid": points[MIDSCALE].code,
+        "clip_lo": int(points[0].clip),
+        "clip_hi": int(points[1].clip),
+        "timeouts": sum(point.timeout for point in points),
+        "offset_mv": offset_mv(points[MIDSCALE].code, vofs, levels[MIDSCALE]),
+    }
+
+
+def dc_error(points, levels):
+    """Largest distance in codes of the inner levels after calibration."""
+    calibration = calibrate(points[0], points[1], levels[0], levels[1])
+    errors = [point.code - calibration.codes(level)
+              for point, level in zip(points[2:], levels[2:])]
+    return max(abs(error) for error in errors)
+
+
+def sine_figures(points, frequency):
+    """Fit of an equivalent-time sine record, in codes."""
+    if any(point.timeout or point.clip for point in points):
+        bad = [point.index for point in points if point.timeout or point.clip]
+        raise RecordError(f"points {bad} ended on a timeout or clip flag")
+    period_ns = 1e9 / frequency
+    times = np.array([point.strobe_ns % period_ns for point in points]) * 1e-9
+    codes = np.array([point.code for point in points], dtype=float)
+    fit = fit_sine(times, codes, frequency)
+    return {
+        "sndr_db": sndr_db(fit),
+        "sfdr_db": sfdr_db(codes[np.argsort(times)]),
+        "fit_err_codes": float(np.max(np.abs(fit.residual))),
+        "amplitude_codes": fit.amplitude,
+        "points": len(points),
+        "decisions": sum(point.decisions for point in points),
+    }
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="geode_probe.channel")
+    parser.add_argument("record", choices=["dc", "sine"])
+    parser.add_argument("--frequency", type=float, default=4e6)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    options = parser.parse_args(arguments)
+    if not options.folder:
+        parser.error("no run folder: SIGNOFF_DIR is not set and --folder is not given")
+    folder = Path(options.folder)
+
+    points = read_points(folder / "points.txt")
+    if options.record == "dc":
+        setup = read_levels(folder / "levels.txt", DC_POINTS + 1)
+        levels, vofs = setup[:DC_POINTS], setup[DC_POINTS]
+        report(dc_codes(points, levels, vofs))
+        report({"err_codes": dc_error(points, levels)})
+    else:
+        report(sine_figures(points, options.frequency))
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    sys.stdout.flush()
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RecordError as error:
+        sys.exit(f"geode_probe.channel: {error}")

@@ -1,0 +1,65 @@
+# ==============================================================================
+# records.py -- readers for bench records
+# ==============================================================================
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from geode_probe import RecordError
+
+
+@dataclass(frozen=True)
+class Point:
+    index: int
+    code: int
+    clip: bool
+    timeout: bool
+    decisions: int
+    strobe_ns: float
+
+
+def _lines(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such record")
+    rows = [line.split() for line in path.read_text().splitlines()]
+    rows = [row for row in rows if row and not row[0].startswith("#")]
+    if not rows:
+        raise RecordError(f"{path}: record is empty")
+    return path, rows
+
+
+def read_points(path):
+    """Points written by the co-simulation wrapper, in capture order."""
+    path, rows = _lines(path)
+    points = []
+    for number, row in enumerate(rows):
+        if len(row) != 6:
+            raise RecordError(f"{path}: point {number} has {len(row)} fields, expected 6")
+        try:
+            point = Point(int(row[0]), int(row[1]), row[2] == "1", row[3] == "1",
+                          int(row[4]), float(row[5]))
+        except ValueError as error:
+            raise RecordError(f"{path}: point {number} cannot be read ({error})") from None
+        if row[2] not in "01" or row[3] not in "01" or not 0 <= point.code <= 1023:
+            raise RecordError(f"{path}: point {number} is out of range")
+        if point.index != number:
+            raise RecordError(f"{path}: point {number} is numbered {point.index}")
+        points.append(point)
+    return points
+
+
+def read_levels(path, count=None):
+    """One number a line, or the last column of ngspice's wrdata."""
+    path, rows = _lines(path)
+    try:
+        levels = np.array([float(row[-1]) for row in rows])
+    except ValueError as error:
+        raise RecordError(f"{path}: level cannot be read ({error})") from None
+    if not np.all(np.isfinite(levels)):
+        raise RecordError(f"{path}: level is not finite")
+    if count is not None and levels.size != count:
+        raise RecordError(f"{path}: {levels.size} levels, expected {count}")
+    return levels
