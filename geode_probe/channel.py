@@ -11,7 +11,7 @@ import numpy as np
 
 from geode_probe import RecordError
 from geode_probe.calibration import calibrate, offset_mv
-from geode_probe.records import read_levels, read_points
+from geode_probe.records import read_cpu_seconds, read_levels, read_points
 from geode_probe.sinefit import fit_sine, sfdr_db, sndr_db
 
 # level order of a DC record: range ends, then 1/4, 1/2 and 3/4 of the range
@@ -80,6 +80,10 @@ def main(arguments=None):
         report({"err_codes": dc_error(points, levels)})
     else:
         report(sine_figures(points, options.frequency))
+
+    # one comparison a trigger, since the transistor benches run N_comp = 1
+    triggers = sum(point.decisions for point in points)
+    report({"cpu_s_per_trigger": read_cpu_seconds(folder / "run.log") / triggers})
 
 
 def report(figures):

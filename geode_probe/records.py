@@ -63,3 +63,18 @@ def read_levels(path, count=None):
     if count is not None and levels.size != count:
         raise RecordError(f"{path}: {levels.size} levels, expected {count}")
     return levels
+
+
+def read_cpu_seconds(path):
+    """Analysis time that ngspice's rusage printed into its log."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such log")
+    marker = "Total analysis time (seconds) ="
+    for line in path.read_text(errors="replace").splitlines():
+        if line.strip().startswith(marker):
+            try:
+                return float(line.split("=", 1)[1])
+            except ValueError:
+                raise RecordError(f"{path}: analysis time cannot be read: {line!r}") from None
+    raise RecordError(f"{path}: no analysis time in the log")

@@ -11,7 +11,7 @@ from geode_probe import RecordError
 from geode_probe.calibration import CalibrationError, calibrate, nominal_volts, offset_mv
 from geode_probe.channel import dc_codes, dc_error, main, sine_figures
 from geode_probe.linearity import dnl_inl, worst
-from geode_probe.records import Point, read_levels, read_points
+from geode_probe.records import Point, read_cpu_seconds, read_levels, read_points
 from geode_probe.sinefit import fit_sine, sfdr_db, sndr_db
 
 CASES = Path(__file__).parent / "cases"
@@ -220,3 +220,17 @@ def test_sine_record_from_points():
     assert figures["amplitude_codes"] == pytest.approx(340.0, abs=0.5)
     assert figures["fit_err_codes"] < 1.0
     assert figures["sndr_db"] > 55.0
+
+
+def test_cpu_seconds_come_from_the_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("No. of Data Rows : 10\nTotal analysis time (seconds) = 76.3422\n")
+    assert read_cpu_seconds(log) == pytest.approx(76.3422)
+    log.write_text("No. of Data Rows : 10\n")
+    with pytest.raises(RecordError):
+        read_cpu_seconds(log)
+    log.write_text("Total analysis time (seconds) = fast\n")
+    with pytest.raises(RecordError):
+        read_cpu_seconds(log)
+    with pytest.raises(RecordError):
+        read_cpu_seconds(tmp_path / "missing.log")

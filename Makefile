@@ -1,0 +1,47 @@
+# ==============================================================================
+# Makefile -- build, benches and tests of geode-probe
+# ==============================================================================
+
+PYTHON   ?= python3
+IVERILOG ?= iverilog
+VVP      ?= vvp
+BUILD    := build
+
+RTL      := rtl/geode_search.sv
+COSIM    := benches/geode_cosim.sv
+
+# record shapes of the co-simulated benches
+DC_SHAPE   := -DPOINTS=5 -DTRIGGER_NS=50 -DPHASE_STEP_PS=0 -DCAL_POINTS=2 -DFIRST_RUNG=0
+SINE_SHAPE := -DPOINTS=32 -DTRIGGER_NS=250 -DPHASE_STEP_PS=7812 -DCAL_POINTS=0 -DFIRST_RUNG=1
+
+.PHONY: all cosim tb test signoff clean
+
+all: cosim
+
+cosim: $(BUILD)/cosim/channel_dc.vvp $(BUILD)/cosim/channel_sine.vvp
+
+$(BUILD)/cosim/channel_dc.vvp: $(RTL) $(COSIM) Makefile
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 $(DC_SHAPE) -s geode_cosim -o $@ $(RTL) $(COSIM)
+
+$(BUILD)/cosim/channel_sine.vvp: $(RTL) $(COSIM) Makefile
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 $(SINE_SHAPE) -s geode_cosim -o $@ $(RTL) $(COSIM)
+
+# search cases on an ideal comparator
+tb: $(BUILD)/tb/geode_search_tb.vvp
+	$(VVP) -n $< | tee $(BUILD)/tb/geode_search_tb.log
+	grep -q ' 0 failed' $(BUILD)/tb/geode_search_tb.log
+
+$(BUILD)/tb/geode_search_tb.vvp: $(RTL) tb/geode_search_tb.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -s geode_search_tb -o $@ $(RTL) tb/geode_search_tb.sv
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/geode.toml
+
+clean:
+	rm -rf $(BUILD)
