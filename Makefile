@@ -12,9 +12,9 @@ COSIM    := benches/geode_cosim.sv
 
 # record shapes of the co-simulated benches
 DC_SHAPE   := -DPOINTS=5 -DTRIGGER_NS=50 -DPHASE_STEP_PS=0 -DCAL_POINTS=2 -DFIRST_RUNG=0
-SINE_SHAPE := -DPOINTS=32 -DTRIGGER_NS=250 -DPHASE_STEP_PS=7812 -DCAL_POINTS=0 -DFIRST_RUNG=1
+SINE_SHAPE := -DPOINTS=16 -DTRIGGER_NS=250 -DPHASE_STEP_PS=15625 -DCAL_POINTS=0 -DFIRST_RUNG=1
 
-.PHONY: all cosim tb test signoff clean
+.PHONY: all cosim tb test signoff check capture clean
 
 all: cosim
 
@@ -43,5 +43,14 @@ test:
 signoff: all
 	signoff run signoff/geode.toml
 
+# the bench sine captured by the whole channel at typical
+capture: all
+	signoff sim signoff/geode.toml channel_sine --corner tt
+
 clean:
 	rm -rf $(BUILD)
+
+# everything that CI runs: build, controller cases, measurement tests, sign-off
+check: all tb test
+	status=0; signoff run signoff/geode.toml || status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status

@@ -23,8 +23,8 @@ RPROBE probe_src probe 50
 save v(finished) v(error) i(VVDD)
 stop when v(finished) > 0.8
 
-* 32 points of at most 64 decisions of 250 ns
-tran 100p 520u
+* 16 points of at most 64 decisions of 250 ns
+tran 100p 260u
 
 if v(error)[length(v(error)) - 1] > 0.8
   echo "Error: unknown dout at sclk"

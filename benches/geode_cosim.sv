@@ -129,6 +129,7 @@ module geode_cosim (
         if (point_done) begin
             $fdisplay(record_file, "%0d %0d %0d %0d %0d %0.3f", point, result, clip, timeout,
                       decisions_in_point, ($realtime - SCLK_RISE_PS - 1) / 1000.0);
+            $fflush(record_file);
             decisions_in_point = 0;
             point++;
             level = 3'(point);

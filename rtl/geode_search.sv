@@ -142,8 +142,6 @@ module geode_search (
     end
 
     // thermometer and binary decode
-    // One vector expression for t, because a driver for each bit stalls
-    // Icarus under d_cosim.
     assign t = ~({31{1'b1}} << code[9:5]);
     assign b = code[4:0];
 

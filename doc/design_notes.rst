@@ -1,0 +1,87 @@
+=========================
+geode-probe design notes
+=========================
+
+1. Design failures
+==================
+
+Each failure met while building the first cut is kept here with its cause and
+the fix taken. Figures come from ``signoff sim`` runs of the named bench on the
+schematic.
+
+1.1 Buffer and track-and-hold
+-----------------------------
+
+**Bias-line tail on plain mirrors.** With plain mirrors and 4 pF on each gate
+line, ``frontend_step`` left 3.6 to 4.8 mV at 2 ns. The kicked charge stays on
+a line whose RC is near 200 ns, and fe moves about 1.35 mV for each mV on the
+sink's gate line. Both follower currents were cascoded and the sink's gate
+line was given about 10 pF.
+
+**Sink cascode in triode at the bottom of range B.** With fe at 0.29 to
+0.35 V the sink cascode left saturation, fe dragged the sink's drain node (a
+1.2 mV tail) and bandwidth fell to 450 MHz. The net shift was raised to about
+0.47 V at tt, and the cascode was made short and wide (80/0.5) with its bias
+diode at L = 0.8 um.
+
+**Mirror ratio that moved with the corner.** A single 4.4 um diode finger
+mirrored into 18.75 um fingers at L = 0.5 um gave 313 uA at tt and 517 uA at
+ss and 85 C. Every mirror is now built from identical unit fingers (5 um PMOS,
+10 um NMOS, L = 1 um).
+
+**Follower poles below 1 GHz.** At 200 and 300 uA the followers' poles were
+0.6 to 0.8 GHz, because the NMOS follower's Cgs is bootstrapped only below its
+own pole and loads the PMOS follower. The currents were raised to 420 uA
+(PMOS) and 340 uA (NMOS), which puts the buffer at 3.8 mW at tt, above its
+2.5 mW allocation but inside the channel's 6 mW.
+
+**Dummy edge ahead of the switch.** The anti-phase dummy edge came 75 ps early
+and gave pedestals of -45 to -125 mV. A narrow pass gate delays the dummy's
+drive by about 40 ps, which leaves -30 to +14 mV over level and corner.
+
+**PMOS cascode in triode at the top of range A.** At probe 2.1 V, ss, 85 C and
+4.5 V, bw_a was 474 MHz. The cascode's bias diode L was cut from 2 to 1.5 um
+and the PMOS follower widened to 72 um to lower its Vsg.
+
+1.2 Comparator
+--------------
+
+**StrongARM kickback on held.** The clk edge lifted the preamplifier's outputs
+by about 0.5 V, which moved held 47 mV through the pair's gate-drain
+capacitance. Grounded-gate PMOS cascodes in their own wells at the pair's
+drains cut this to about 6 mV.
+
+**A held step kicks ref through the pair.** A 300 mV step on held moves the
+pair's common source and kicks ref, whose source is the 9 kOhm load, by about
+100 mV. Cascodes and a smaller pair (32 um instead of 40 um) reduced the trip
+shift, and the rest stands as the unmet ``preamp_recovery`` row.
+
+**Metastable operating point of the NOR latch.** Without a nodeset the DC
+solution put both NOR gates at mid-level with about 430 uA flowing. The bench
+starts the latch from a defined state.
+
+**Control vectors lost between analyses.** Each transient opens a new plot,
+so vectors made after the first one were lost, and a node named like a vector
+hid it. Every vector of ``comp_decision`` is made before the first analysis,
+under names that are not node names.
+
+1.3 Controller and co-simulation
+--------------------------------
+
+**Co-simulation stalled on the thermometer lines.** With all 43 lines of the
+controller on one output vector, ngspice stopped advancing as soon as a line
+above the eleventh changed. The Icarus shim of ``d_cosim`` keeps a port's
+value in one 32-bit word and shifts a mask by the port's width, so a port
+wider than 32 bits never clears its changed bits. The wrapper now has one
+input vector and two output vectors: the 31 thermometer lines, and the binary
+lines with the strobe, clock and record state. Ports stay in declaration
+order, since Icarus, unlike Verilator's ``vlnggen``, does not reorder them.
+
+**Later points on rung 16 in the DC record.** With the rung register at 16,
+the move from the top calibration point to the quarter level took 43
+decisions. The DC benches run the register at 64, and the sine capture, whose
+points move little, keeps rung 16.
+
+**Sine record over its CPU budget.** A 32-point sine record took 269 triggers
+at 1.85 CPU seconds each, 8.3 minutes against the budget of 6. The record was
+cut to 16 points.

@@ -1,0 +1,149 @@
+=====================================
+geode-probe design review findings
+=====================================
+
+1. Findings
+===========
+
+The plan of the channel was reviewed before design work, and a second set of
+cases was raised against the plan and the specification later. The table below
+keeps every finding with its severity, the fix taken and the test or run that
+covers it in this project. A cover marked *not built yet* belongs to a part
+that still stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A PMOS-input StrongARM rests with both outputs low, and a NAND latch
+       forces its outputs high on (0,0), so dout took the reset value at clk
+       fall and every search walked to code 0.
+     - serious
+     - NOR SR latch, which holds on (0,0).
+     - ``comp_decision`` prints ``dout_held_fails`` for both signs at every
+       corner. ``channel_dc_a`` prints ``code_lo`` and ``code_hi`` apart.
+   * - S2
+     - The T/H dummy was driven in phase with the switch, adding its charge
+       (pedestal of -140 to -220 mV). Even in anti-phase a half-size dummy
+       cancels only an even charge split.
+     - serious
+     - Dummy driven in anti-phase from the buffered strobe with aligned edges.
+       vofs set from the held centre measured at tt.
+     - ``frontend_step`` prints the pedestal at both ends of each range at
+       every corner. ``channel_dc_a`` and ``channel_dc_b`` print ``code_lo``,
+       ``code_hi`` and both clip flags at every corner.
+   * - S3
+     - A same-sign 1 mV sequence gives no dout edge, and the pedestal and
+       offset move the true overdrive by several mV.
+     - serious
+     - Trip point found by bisection at each common mode, then trip + 1 mV
+       after a -100 mV decision and trip - 1 mV after a +100 mV one.
+     - ``comp_decision`` ``t_dec_ns`` from both edges at 0.3, 1.2 and 2.5 V.
+       A missing edge prints no figure, so the run fails.
+   * - S4
+     - The search timeout counted comparisons, N_comp could be even, a
+       carried-over direction cost up to 61 comparisons, and a first rung of 4
+       left the first DC level far off.
+     - serious
+     - Timeout of 64 decisions, odd N_comp with majority, direction cleared at
+       each point, first point of a record on rung 64.
+     - ``tb/geode_search_tb.sv``: a point that does not move and the move 0 to
+       1022 at N_comp 1, 3, 9 and 63 without timeout. The model bench printing
+       its timeout count is not built yet.
+   * - S5
+     - The span followed res_high_po and the followers' shift drifted about
+       +-60 mV at L = 0.5 um, against a 55 mV margin at ff_hot.
+     - serious
+     - ibias made as 1.2 V across a kit res_high_po, so the span is 0.9 V at
+       every corner. Both followers at L of 1 um or more.
+     - ``channel_dc_a`` and ``channel_dc_b`` clip flags at ss_cold and ff_hot.
+       ``frontend_ac`` prints the shift at every DC point at -40 and 85 C.
+   * - S6
+     - The followers' mirror gate lines take a kick through Cgd on a 300 mV
+       step and leave about 4.4 mV at the 2 ns hold.
+     - serious
+     - Gate lines decoupled to their rails, and both follower currents
+       cascoded (see the design notes).
+     - ``frontend_step`` ``err_mv``, up and down in both ranges, at every
+       corner at -40 and 85 C.
+   * - S7
+     - The model's noise left out the buffer and the DAC, and a ``.noise``
+       through the closed switch reads low or nan.
+     - serious
+     - Every term carried, buffer noise with the switch open, DAC noise at ref
+       at midscale with filtered gate lines.
+     - Not built yet (model bench and its characterisation deck).
+   * - M1
+     - Bridge thresholds at their defaults read a 1.62 V dout as unknown, and
+       a 1.0 V high cannot flip a thick-oxide level shifter.
+     - major
+     - Bridge levels from ``{vccd}`` with 100 ps edges. An unknown dout at
+       sclk ends the run with an error.
+     - ``channel_dc_a`` at ss_cold, where the co-simulation wrapper stops the
+       record and the deck exits non-zero on an unknown dout.
+   * - M2
+     - Fifteen whole-channel runs of 15 minutes would fill a 30-minute CI.
+     - major
+     - Records sized from the measured CPU seconds a trigger, later sine
+       points on rung 16.
+     - ``channel_sine`` and the DC benches print ``cpu_s_per_trigger``.
+   * - m1
+     - An offset taken at a range end mixes in the span's corner error.
+     - minor
+     - Offset reported at the midscale level.
+     - ``offset_mv`` of the DC benches, and a measurement test with a known
+       offset and a 12% span error.
+   * - m2
+     - A circuit fault in a drawn block moves no figure once it is extracted.
+     - minor
+     - Circuit faults go in the DAC or the bias.
+     - Not built yet (the four planted faults).
+   * - m3
+     - A comparator offset of 3 mV does not fit a 30 fF input.
+     - minor
+     - 10 mV at 3 sigma in the window budget.
+     - ``comp_decision`` prints ``offset_mv``. Its mismatch run is not built
+       yet.
+   * - m4
+     - The T/H switch's Ron is highest at 85 C.
+     - minor
+     - Switch sized at ss, 4.5 V and both temperatures.
+     - ``frontend_ac`` at -40 and 85 C at every corner.
+   * - R1
+     - A 300 mV drop just before the strobe leaves the preamplifier short of
+       settling when clk rises 2 ns later, which shifts the trip point and no
+       row sees it.
+     - serious
+     - The bench case below. The circuit does not meet it yet.
+     - Project row ``preamp_recovery``: ``comp_decision`` steps the tracked
+       input 300 mV up and down before the strobe and prints
+       ``trip_shift_mv`` (at most 0.2 mV) at every corner.
+   * - R2
+     - The step bench took its final value at 40 ns, which hides a slow
+       bias-line tail in both samples.
+     - major
+     - The final value comes from a separate run with the probe at its end
+       level since the operating point, with the same strobe.
+     - ``frontend_step`` ``err_mv``.
+   * - R3
+     - Calibration accepted an end point whose search timed out, so with a
+       start rung of 4 the high end stopped at code 380.
+     - serious
+     - Every calibration point starts on rung 64 whatever the register holds,
+       and calibration refuses an end with its timeout or clip flag.
+     - ``tb/geode_search_tb.sv`` calibration points with the rung register at
+       4. Measurement tests refusing a clipped and a timed-out end.
+   * - R4
+     - A search that only overshoots to 1023 could set the clip flag and have
+       a valid calibration refused.
+     - major
+     - The clip flag is set only when the decision at code 0 or 1023 still
+       points outward, and the point ends there.
+     - ``tb/geode_search_tb.sv`` level at code 973 from 512 on rung 64, with
+       clip clear, and levels above and below the window with clip set.
