@@ -1,5 +1,4 @@
 bias_check -- geode_bias output currents at the block pins
-* HELPERS: read /work/main/HELPER_BRIEF.md first (conventions, ports, rules, style). Do not commit.
 .include $ROOT/circuits/geode_bias.sp
 vdd vdd 0 {vdd}
 * ibias: 1.2 V across a kit res_high_po, mirrored in by a CCCS

@@ -11,7 +11,7 @@ XMREF  ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
 + ad=2.4 as=2.4 pd=9.2 ps=9.2
 * long L for matching and output resistance, 10 uA at Vgs near 1.0 V
 
-* gate line filter, corner near 2 kHz, keeps supply and kick noise off the mirrors
+* gate line filter, corner near 5 MHz, keeps supply and kick noise off the mirrors
 XRFLT  ibias ngate vss sky130_fd_pr__res_high_po w=0.35 l=40
 XCFLT  ngate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
