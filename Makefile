@@ -12,7 +12,7 @@ COSIM    := benches/geode_cosim.sv
 
 # record shapes of the co-simulated benches
 DC_SHAPE   := -DPOINTS=5 -DTRIGGER_NS=50 -DPHASE_STEP_PS=0 -DCAL_POINTS=2 -DFIRST_RUNG=0
-SINE_SHAPE := -DPOINTS=16 -DTRIGGER_NS=250 -DPHASE_STEP_PS=15625 -DCAL_POINTS=0 -DFIRST_RUNG=1
+SINE_SHAPE := -DPOINTS=8 -DTRIGGER_NS=250 -DPHASE_STEP_PS=31250 -DCAL_POINTS=0 -DFIRST_RUNG=0
 
 .PHONY: all cosim tb test signoff check capture clean
 

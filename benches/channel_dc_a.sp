@@ -34,7 +34,7 @@ save v(finished) v(error)
 stop when v(finished) > 0.8
 
 * five points of at most 64 decisions of 50 ns
-tran 100p 17u
+tran 1n 17u 0 1n
 
 if v(error)[length(v(error)) - 1] > 0.8
   echo "Error: unknown dout at sclk"

@@ -23,8 +23,8 @@ RPROBE probe_src probe 50
 save v(finished) v(error) i(VVDD)
 stop when v(finished) > 0.8
 
-* 16 points of at most 64 decisions of 250 ns
-tran 100p 260u
+* eight points of at most 64 decisions of 250 ns
+tran 2n 130u 0 2n
 
 if v(error)[length(v(error)) - 1] > 0.8
   echo "Error: unknown dout at sclk"

@@ -65,8 +65,57 @@ so vectors made after the first one were lost, and a node named like a vector
 hid it. Every vector of ``comp_decision`` is made before the first analysis,
 under names that are not node names.
 
-1.3 Controller and co-simulation
+1.3 DAC
+-------
+
+**Narrow unit sources.** With every source at L = 8 um and a width of 0.5 um
+for each unit, the 1-unit cell gave 1.48 units and the 2-unit cell 2.75
+units, because a narrow PMOS carries more current for its width. Every
+source is now built from one 4/8 um finger of 8 units.
+
+**Series stacks of fingers.** The 4, 2 and 1-unit cells were first stacks of
+two, four and eight fingers in series, which gave 0.955, 0.90 and 0.876 of
+their weight. The 4-unit cell is one 4/16 um finger, the 2 and 1-unit cells
+stack two and four of them, and their widths (4.04, 4.38 and 4.62 um) were
+set in a DC sweep at tt without mismatch to give 3.9995, 1.996 and 0.998
+units. The cascodes keep a quarter of W/L for each unit at 4 um or wider, so
+the source Vsd is the same in every cell.
+
+**Slow tail from the sink's gate filter.** With the sink mirrored 1:8 from a
+7 uA diode through a 40 kOhm filter, every ref step kicked the sink gate
+through the sink's Cgd, and the line took over 100 ns to recover. Counting
+one code every 40 ns, ref sat 0.35 to 0.4 mV (0.4 LSB) below its DC level.
+The diode now takes 256 units, the mirror is 1:2 and the gate line has no
+series resistor, which brings the transient levels to within 0.04 mV of the
+DC sweep.
+
+**Sink in triode at the bottom of range B.** The plain half-scale sink, at
+W/L of 50 and ref = 0.3 V, had a gds seven times its value at midscale, so
+its current rose by about 1 uA over range B and bowed the transfer by
+4.5 LSB in the nominal run of ``dac_linearity``. The sink and its diode now
+run in weak inversion under NMOS cascodes whose gate sits one Vgs above
+0.15 V, made from 64 units across a poly resistor, and the diode side is
+cascoded alike so that the mirror keeps its ratio at every corner.
+
+**Cell wire loads on a floating node.** The cell subcircuit had no vss pin,
+so its wire capacitors hung on a local node and the operating point was
+singular. The cell now takes vss.
+
+**DC sweep of the codes.** A DC sweep over all codes needed gmin stepping at
+nearly every code that flips a level shifter, about 0.5 s a code. The
+linearity bench counts through the codes in a transient instead, one code
+every 40 ns, and reads each level at the end of its slot. One mismatch
+sample of both ranges takes about 10 CPU minutes.
+
+1.4 Controller and co-simulation
 --------------------------------
+
+**Time steps and the Icarus shim.** Whole-channel decks first ran with a
+100 ps time step, which capped every step at 100 ps and cost about 1.3 ms of
+CPU for each nanosecond simulated. A 10 ns cap made the analog solver reject
+steps after the Verilog side had moved on, and the shim printed "time
+reversal" errors, which void a run. The decks now cap the step at 1 ns (2 ns
+in the sine capture, whose trigger is 250 ns long).
 
 **Co-simulation stalled on the thermometer lines.** With all 43 lines of the
 controller on one output vector, ngspice stopped advancing as soon as a line
