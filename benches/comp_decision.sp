@@ -70,8 +70,9 @@ XLOADN load dout 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 * the NOR latch is bistable with both inputs low, so its operating point is pinned
 .nodeset v(xcomp.decision)=0
 
-* the trip is resolved to about 20 uV, below the default tolerance on held
-.options reltol=1e-4
+* The trip is resolved to about 20 uV and its shift is judged against 0.2 mV,
+* so the held level after the hold edge must be solved well below both.
+.options reltol=1e-5
 
 .control
 set noaskquit

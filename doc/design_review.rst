@@ -64,6 +64,8 @@ that still stands in ``signoff/pending``.
        every corner. Both followers at L of 1 um or more.
      - ``channel_dc_a`` and ``channel_dc_b`` clip flags at ss_cold and ff_hot.
        ``frontend_ac`` prints the shift at every DC point at -40 and 85 C.
+       ``dac_window`` prints the span, the midscale offset and both window
+       edges of each range at every corner.
    * - S6
      - The followers' mirror gate lines take a kick through Cgd on a 300 mV
        step and leave about 4.4 mV at the 2 ns hold.
@@ -90,8 +92,9 @@ that still stands in ``signoff/pending``.
    * - M2
      - Fifteen whole-channel runs of 15 minutes would fill a 30-minute CI.
      - major
-     - Records sized from the measured CPU seconds a trigger, later sine
-       points on rung 16.
+     - Records sized from the measured CPU seconds a trigger. The sine
+       record has eight points a period, which move up to 260 codes apart, so
+       its later points start on rung 64 rather than 16.
      - ``channel_sine`` and the DC benches print ``cpu_s_per_trigger``.
    * - m1
      - An offset taken at a range end mixes in the span's corner error.
