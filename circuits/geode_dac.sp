@@ -42,14 +42,19 @@ CWOFF  off     vss 2f
 .subckt geode_dac_steer tail on off ref dump bias_cascode vdd vss width=4 length=2
 
 * Cascode, W/L of a quarter for each unit, never narrower than 4 um, so its
-* Vsg and the source's Vsd are the same in every cell.
-XMCASCODE steer bias_cascode tail vdd sky130_fd_pr__pfet_g5v0d10v5 w={width} l={length}
+* Vsg and the source's Vsd are the same in every cell. Its well is tied to
+* its source, because with the well on vdd and its drain near 1.2 V at
+* ff_hot the drain junction leaked current that followed ref.
+XMCASCODE steer bias_cascode tail tail sky130_fd_pr__pfet_g5v0d10v5 w={width} l={length}
 + ad={0.3*width} as={0.3*width} pd={0.6*width+1.2} ps={0.6*width+1.2}
 
-* steering pair, minimum size to keep the charge it injects into ref small
-XMTOREF  ref  on  steer vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
+* Steering pair, minimum size to keep the charge it injects into ref small,
+* in the cascode's well. On a vdd well the switch into ref gained 10 % of the
+* cell current from its drain junction at ff_hot in range B, and a well on
+* the steered node is forward biased by ref in a cell steered to the dump.
+XMTOREF  ref  on  steer tail sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
 + ad=0.25 as=0.25 pd=2.0 ps=2.0
-XMTODUMP dump off steer vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
+XMTODUMP dump off steer tail sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
 + ad=0.25 as=0.25 pd=2.0 ps=2.0
 
 * estimated wire loads
@@ -62,48 +67,40 @@ CWSTEER steer vss 1f
 * Current cells
 * ------------------------------------------------------------------------------
 
-* Every source is built from one finger, 4/8 um, of 8 units (near 0.8 uA).
-* Narrower devices carry up to 1.5 times more current for their width, and a
-* series stack of fingers up to 12 % less than its length gives, so the small
-* cells lengthen the finger instead.
-* 32 units, four fingers in parallel, each its own mismatch draw
+* A unary source is one 16/8 um device. Narrower devices carry up to 1.5
+* times more current for their width, and a series stack up to 12 % less than
+* its length gives, so the binary widths below were set in a DC sweep at tt.
+
+* 32 units, its 128 um2 of source sets the match of the unary steps
 .subckt geode_dac_unary on off ref dump bias_source bias_cascode vdd vss
-XMSOURCE0 tail bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8
-+ ad=1.2 as=1.2 pd=8.6 ps=8.6
-XMSOURCE1 tail bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8
-+ ad=1.2 as=1.2 pd=8.6 ps=8.6
-XMSOURCE2 tail bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8
-+ ad=1.2 as=1.2 pd=8.6 ps=8.6
-XMSOURCE3 tail bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8
-+ ad=1.2 as=1.2 pd=8.6 ps=8.6
+XMSOURCE tail bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8
++ ad=4.8 as=4.8 pd=20.6 ps=20.6
 XSTEER tail on off ref dump bias_cascode vdd vss geode_dac_steer width=16 length=2
 .ends geode_dac_unary
 
-* 16 units, two fingers in parallel
+* 16 units, one device near half the unary width
 .subckt geode_dac_binary16 on off ref dump bias_source bias_cascode vdd vss
-XMSOURCE0 tail bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8
-+ ad=1.2 as=1.2 pd=8.6 ps=8.6
-XMSOURCE1 tail bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8
-+ ad=1.2 as=1.2 pd=8.6 ps=8.6
+XMSOURCE tail bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=7.94 l=8
++ ad=2.4 as=2.4 pd=12.6 ps=12.6
 XSTEER tail on off ref dump bias_cascode vdd vss geode_dac_steer width=8 length=2
 .ends geode_dac_binary16
 
-* 8 units, one finger
+* 8 units, one device near a quarter of the unary width
 .subckt geode_dac_binary8 on off ref dump bias_source bias_cascode vdd vss
-XMSOURCE tail bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8
+XMSOURCE tail bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.78 l=8
 + ad=1.2 as=1.2 pd=8.6 ps=8.6
 XSTEER tail on off ref dump bias_cascode vdd vss geode_dac_steer width=4 length=2
 .ends geode_dac_binary8
 
-* 4 units, one long finger
+* 4 units, one long device
 .subckt geode_dac_binary4 on off ref dump bias_source bias_cascode vdd vss
-XMSOURCE tail bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4.04 l=16
+XMSOURCE tail bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.82 l=16
 + ad=1.2 as=1.2 pd=8.6 ps=8.6
 XSTEER tail on off ref dump bias_cascode vdd vss geode_dac_steer width=4 length=4
 .ends geode_dac_binary4
 
-* 2 units, two long fingers in series
-.subckt geode_dac_binary2 on off ref dump bias_source bias_cascode vdd vss w=4.38
+* 2 units, two long devices in series
+.subckt geode_dac_binary2 on off ref dump bias_source bias_cascode vdd vss w=4.12
 XMSOURCE0 stack1 bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={w} l=16
 + ad=1.2 as=1.2 pd=8.6 ps=8.6
 XMSOURCE1 tail bias_source stack1 vdd sky130_fd_pr__pfet_g5v0d10v5 w={w} l=16
@@ -111,8 +108,8 @@ XMSOURCE1 tail bias_source stack1 vdd sky130_fd_pr__pfet_g5v0d10v5 w={w} l=16
 XSTEER tail on off ref dump bias_cascode vdd vss geode_dac_steer width=4 length=8
 .ends geode_dac_binary2
 
-* 1 unit, four long fingers in series
-.subckt geode_dac_binary1 on off ref dump bias_source bias_cascode vdd vss w=4.62
+* 1 unit, four long devices in series
+.subckt geode_dac_binary1 on off ref dump bias_source bias_cascode vdd vss w=4.35
 XMSOURCE0 stack1 bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={w} l=16
 + ad=1.2 as=1.2 pd=8.6 ps=8.6
 XMSOURCE1 stack2 bias_source stack1 vdd sky130_fd_pr__pfet_g5v0d10v5 w={w} l=16
@@ -136,13 +133,13 @@ XSTEER tail on off ref dump bias_cascode vdd vss geode_dac_steer width=4 length=
 * Reference stack, 10 uA sunk at ib_dac
 * ------------------------------------------------------------------------------
 
-* Stacked diodes of 13 fingers, near 104 units. The cells' cascode gate sits
+* Stacked diodes of three unary sources, 96 units. The cells' cascode gate sits
 * one cascode Vsg below the source gate, so each cell source sees the diode's
 * own Vsd.
-XMDSOURCE source_diode source_diode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 m=13
-+ ad=1.2 as=1.2 pd=8.6 ps=8.6
-XMDCASCODE ib_dac ib_dac source_diode vdd sky130_fd_pr__pfet_g5v0d10v5 w=52 l=2
-+ ad=15.6 as=15.6 pd=105 ps=105
+XMDSOURCE source_diode source_diode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 m=3
++ ad=4.8 as=4.8 pd=20.6 ps=20.6
+XMDCASCODE ib_dac ib_dac source_diode vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2
++ ad=14.4 as=14.4 pd=97 ps=97
 
 * gate line filters, decoupled to vdd, keep kicks and bias noise off the cells
 XRSOURCE source_diode bias_source vss sky130_fd_pr__res_high_po w=0.35 l=40
@@ -157,8 +154,8 @@ XCCASCODE bias_cascode vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * 256 units into an NMOS diode, mirrored 1:2, so the sink is 512 units. The
 * gate line has no series filter, because a filtered line held each kick for
 * over 100 ns and left 0.4 LSB at 40 ns.
-XMFEEDSOURCE feed_tail bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 m=32
-+ ad=1.2 as=1.2 pd=8.6 ps=8.6
+XMFEEDSOURCE feed_tail bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 m=8
++ ad=4.8 as=4.8 pd=20.6 ps=20.6
 XMFEEDCASCODE sink_gate bias_cascode feed_tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=128 l=2
 + ad=38.4 as=38.4 pd=257 ps=257
 
@@ -178,8 +175,8 @@ XMSINKCASCODE ref cascode_gate sink_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=50 
 
 * cascode gate, one Vgs at the cascodes' current density above 0.15 V, which
 * is 64 units across poly, so it holds over corners as the span does
-XMCASFEEDSOURCE cascode_feed bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 m=8
-+ ad=1.2 as=1.2 pd=8.6 ps=8.6
+XMCASFEEDSOURCE cascode_feed bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 m=2
++ ad=4.8 as=4.8 pd=20.6 ps=20.6
 XMCASFEEDCASCODE cascode_gate bias_cascode cascode_feed vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2
 + ad=9.6 as=9.6 pd=65 ps=65
 XMCASDIODE cascode_gate cascode_gate cascode_foot vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1
@@ -193,7 +190,7 @@ XCCASGATE cascode_gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Same poly as the bench current's resistor, so units times load holds the
 * 0.9 V span over corners.
-XRLOAD ref vofs vss sky130_fd_pr__res_high_po w=0.35 l=8.07
+XRLOAD ref vofs vss sky130_fd_pr__res_high_po w=0.35 l=7.32
 
 * ------------------------------------------------------------------------------
 * Level shifters

@@ -70,16 +70,21 @@ under names that are not node names.
 
 **Narrow unit sources.** With every source at L = 8 um and a width of 0.5 um
 for each unit, the 1-unit cell gave 1.48 units and the 2-unit cell 2.75
-units, because a narrow PMOS carries more current for its width. Every
-source is now built from one 4/8 um finger of 8 units.
+units, because a narrow PMOS carries more current for its width. A first fix
+built every cell from 4/8 um fingers of 8 units, with the 4, 2 and 1-unit
+cells as stacks of two, four and eight fingers in series, but a stack gave
+only 0.955, 0.90 and 0.876 of its weight.
 
-**Series stacks of fingers.** The 4, 2 and 1-unit cells were first stacks of
-two, four and eight fingers in series, which gave 0.955, 0.90 and 0.876 of
-their weight. The 4-unit cell is one 4/16 um finger, the 2 and 1-unit cells
-stack two and four of them, and their widths (4.04, 4.38 and 4.62 um) were
-set in a DC sweep at tt without mismatch to give 3.9995, 1.996 and 0.998
-units. The cascodes keep a quarter of W/L for each unit at 4 um or wider, so
-the source Vsd is the same in every cell.
+**Source count and CPU time.** Four parallel fingers in each unary cell put
+about 670 MOSFETs in the channel, and a trigger of the sine record took 7.6
+CPU seconds. Each unary source is now one 16/8 um device. The 16 and 8-unit
+cells are single 8 um and 4 um devices at L = 8 um, the 4-unit cell one
+device at L = 16 um, and the 2 and 1-unit cells stacks of two and four of
+them. Their widths (7.94, 3.78, 3.82, 4.12 and 4.35 um) were set in DC sweeps
+at tt without mismatch, the last of which gave 16.0, 8.04, 4.02, 2.01 and
+1.01 units before a final trim of 0.2 to 0.5 %. The cascodes keep a quarter
+of W/L for each unit at 4 um or wider, so the source Vsd is the same in
+every cell.
 
 **Slow tail from the sink's gate filter.** With the sink mirrored 1:8 from a
 7 uA diode through a 40 kOhm filter, every ref step kicked the sink gate
@@ -96,6 +101,21 @@ its current rose by about 1 uA over range B and bowed the transfer by
 run in weak inversion under NMOS cascodes whose gate sits one Vgs above
 0.15 V, made from 64 units across a poly resistor, and the diode side is
 cascoded alike so that the mirror keeps its ratio at every corner.
+
+**Junction current in the steering switches.** With every well of a cell on
+vdd, the switch into ref drew about 0.38 uA (10 % of a unary cell) from its
+drain junction at ff_hot in range B, where its drain sits 4.2 V below the
+well, and the span of range B rose to 0.99 V. The cascode and both switches
+now sit in a well on the cascode's source. A well on the steered node was
+tried first, but in a cell steered to the dump ref forward-biases the
+drain junction of the switch into ref and moved midscale by 8 mV at tt.
+
+**Impact ionization in the sink feed.** The PMOS cascode that feeds the sink
+diode drops about 2.2 V at ss_cold, and a standalone run of the device at
+-40 C gave 1.27 uA of drain current beyond its source current at that drop
+(5 %). The sink is then too large and midscale sits 19 mV low at ss_cold in
+``dac_window``. This is not fixed yet. It costs part of the 45 mV left in
+the window budget.
 
 **Cell wire loads on a floating node.** The cell subcircuit had no vss pin,
 so its wire capacitors hung on a local node and the operating point was
