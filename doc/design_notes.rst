@@ -76,8 +76,9 @@ cells as stacks of two, four and eight fingers in series, but a stack gave
 only 0.955, 0.90 and 0.876 of its weight.
 
 **Source count and CPU time.** Four parallel fingers in each unary cell put
-about 670 MOSFETs in the channel, and a trigger of the sine record took 7.6
-CPU seconds. Each unary source is now one 16/8 um device. The 16 and 8-unit
+527 MOSFET instances in the channel, and a trigger of the sine record took
+7.6 CPU seconds. Each unary source is now one 16/8 um device, which leaves
+434 instances and 5.1 CPU seconds a trigger. The 16 and 8-unit
 cells are single 8 um and 4 um devices at L = 8 um, the 4-unit cell one
 device at L = 16 um, and the 2 and 1-unit cells stacks of two and four of
 them. Their widths (7.94, 3.78, 3.82, 4.12 and 4.35 um) were set in DC sweeps
@@ -148,9 +149,12 @@ order, since Icarus, unlike Verilator's ``vlnggen``, does not reorder them.
 
 **Later points on rung 16 in the DC record.** With the rung register at 16,
 the move from the top calibration point to the quarter level took 43
-decisions. The DC benches run the register at 64, and the sine capture, whose
-points move little, keeps rung 16.
+decisions. The DC benches run the register at 64.
 
-**Sine record over its CPU budget.** A 32-point sine record took 269 triggers
-at 1.85 CPU seconds each, 8.3 minutes against the budget of 6. The record was
-cut to 16 points.
+**Sine record size.** With the transistor DAC in the channel, a trigger
+costs about 4.6 CPU seconds in the DC records and 5.1 in the sine record at
+tt, whose triggers are 250 ns long (``signoff sim`` runs of
+``channel_dc_a``, ``channel_dc_b`` and ``channel_sine``). The sine record
+was cut to eight points a period, 80 decisions and 6.8 CPU minutes. Its
+points move up to 260 codes apart, so later points start on rung 64, and
+rung 16 is kept for records whose points move little.
