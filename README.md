@@ -34,7 +34,38 @@ ibias ─► BIAS ─► buffer, comparator, DAC
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/geode.toml` on
+2026-12-19, on the schematics with their estimated wire loads (no block is
+drawn yet). Each is the worst over the three corners of the limits file, and
+over -40 and 85 C where the row names both temperatures. The DAC rows take
+the worst of 20 fixed-seed mismatch samples at tt. Rows that are missed stand
+in `signoff/pending` with the same figures.
+
+| Row | Limit | Worst | Where | Met |
+|---|---|---|---|---|
+| Bandwidth into the comparator, range A | at least 500 MHz | 551.5 MHz | ss_cold, 85 C | yes |
+| Bandwidth into the comparator, range B | at least 500 MHz | 526.6 MHz | ss_cold, 85 C | yes |
+| 300 mV step at 2 ns, distance from its final held value | at most 1 mV | 0.90 mV | tt, 85 C | yes |
+| Comparator decision at 1 mV overdrive | at most 3 ns | 1.58 ns | ss_cold, 85 C | yes |
+| Trip shift after a 300 mV step before the strobe (project row) | at most 0.2 mV | 1.66 mV | ss_cold, -40 C | no |
+| DC error after calibration, range A | at most 3 codes | 4.5 codes | ss_cold | no (2.75 at tt) |
+| DC error after calibration, range B | at most 3 codes | 11 codes | ff_hot | no (5.75 at tt) |
+| Offset before calibration, range A (reported) | none | 71.9 to 115.0 mV | | |
+| Offset before calibration, range B (reported) | none | 88.0 to 145.1 mV | | |
+| Sine capture SNDR, 4 MHz, 0.6 Vpp, typical | at least 48 dB | 55.6 dB | tt | yes |
+| Sine capture, largest distance from the fitted sine | at most 4 codes | 0.73 codes | tt | yes |
+| Power from the 5 V supply during capture | at most 6 mW | 5.31 mW | tt | yes |
+| DAC DNL, range A | at most 1 LSB | 0.97 LSB | sample 4 | yes |
+| DAC DNL, range B | at most 1 LSB | 0.88 LSB | sample 18 | yes |
+| DAC INL, range A (stretch) | at most 2 LSB | 1.73 LSB | sample 13 | yes |
+| DAC INL, range B (stretch) | at most 2 LSB | 2.33 LSB | sample 13 | no |
+
+The model, the logic bench, the reset test and the flow are not built yet,
+so their rows are not measured. The whole-channel records were sized from
+their CPU seconds a trigger, which the same run printed: 4.2 to 5.1 s in the
+DC records (about 70 triggers, under 6 minutes) and 6.0 s in the eight-point sine
+record (80 triggers, 8 minutes with eight runs sharing the machine; 5.1 s
+and 6.8 minutes in a lone `signoff sim` run at tt).
 
 ## 3 Set-up and use
 
