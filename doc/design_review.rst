@@ -5,8 +5,8 @@ geode-probe design review findings
 1. Findings
 ===========
 
-The plan of the channel was reviewed before design work, and a second set of
-cases was raised against the plan and the specification later. The table below
+The findings below come from the design review of the channel's plan and from
+a second set of cases raised against the plan and the specification. The table
 keeps every finding with its severity, the fix taken and the test or run that
 covers it in this project. A cover marked *not built yet* belongs to a part
 that still stands in ``signoff/pending``.
