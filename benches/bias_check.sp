@@ -1,4 +1,7 @@
 bias_check -- geode_bias output currents at the block pins
+* ==============================================================================
+* bias_check.sp -- geode_bias output currents at the block pins
+* ==============================================================================
 .include $ROOT/circuits/geode_bias.sp
 vdd vdd 0 {vdd}
 * ibias: 1.2 V across a kit res_high_po, mirrored in by a CCCS

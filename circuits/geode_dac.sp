@@ -283,8 +283,7 @@ XCB4  on_b4  off_b4  ref dump bias_source bias_cascode vdd vss geode_dac_binary1
 * Dump
 * ------------------------------------------------------------------------------
 
-* unused current returns to vss through a diode, so the steering pair sees a
-* source near the one it has when steering into ref
+* unused current returns to vss through a diode
 XMDUMP dump dump vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 + ad=1.2 as=1.2 pd=8.6 ps=8.6
 
