@@ -9,14 +9,16 @@ BUILD    := build
 
 RTL      := rtl/geode_search.sv
 COSIM    := benches/geode_cosim.sv
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS  := $(patsubst layout/%.tcl,$(BUILD)/gds/%.gds,$(wildcard layout/*.tcl))
 
 # record shapes of the co-simulated benches
 DC_SHAPE   := -DPOINTS=5 -DTRIGGER_NS=50 -DPHASE_STEP_PS=0 -DCAL_POINTS=2 -DFIRST_RUNG=0
 SINE_SHAPE := -DPOINTS=8 -DTRIGGER_NS=250 -DPHASE_STEP_PS=31250 -DCAL_POINTS=0 -DFIRST_RUNG=0
 
-.PHONY: all cosim tb test signoff check capture clean
+.PHONY: all cosim layout tb test signoff check capture clean
 
-all: cosim
+all: cosim layout
 
 cosim: $(BUILD)/cosim/channel_dc.vvp $(BUILD)/cosim/channel_sine.vvp
 
@@ -27,6 +29,15 @@ $(BUILD)/cosim/channel_dc.vvp: $(RTL) $(COSIM) Makefile
 $(BUILD)/cosim/channel_sine.vvp: $(RTL) $(COSIM) Makefile
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 $(SINE_SHAPE) -s geode_cosim -o $@ $(RTL) $(COSIM)
+
+# drawn blocks, each script writes its own GDS
+layout: $(LAYOUTS)
+
+$(BUILD)/gds/%.gds: layout/%.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > $(BUILD)/gds/$*.log 2>&1
+	test -s $@
 
 # search cases on an ideal comparator
 tb: $(BUILD)/tb/geode_search_tb.vvp
