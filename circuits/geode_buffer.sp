@@ -14,7 +14,7 @@
 XMPD   ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1
 + ad=3 as=3 pd=11.2 ps=11.2
 
-* PMOS gate line, corner near 800 Hz
+* PMOS gate line, about 46 kOhm and 4 pF, corner near 0.9 MHz
 XRP    ib_buf pgate vss sky130_fd_pr__res_high_po w=0.35 l=50
 XCP    pgate vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
@@ -28,14 +28,6 @@ XMND   nref nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1
 * through the sink's Cgd, so it carries the largest capacitor.
 XRN    nref ngate vss sky130_fd_pr__res_high_po w=0.35 l=50
 XCN    ngate vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-
-* NMOS cascode gate, sink just saturated at the bottom of range B
-XMPN   ncas_ref pgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1
-+ ad=3 as=3 pd=11.2 ps=11.2
-XMNB   ncas_ref ncas_ref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8
-+ ad=0.6 as=0.6 pd=3.2 ps=3.2
-XRNC   ncas_ref ncas vss sky130_fd_pr__res_high_po w=0.35 l=50
-XCNC   ncas vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * PMOS cascode gate, shares the 4.5 V headroom at probe = 2.1 V
 XMNP   pcas_ref ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1
@@ -66,17 +58,22 @@ XMPF   vss probe pfollow pfollow sky130_fd_pr__pfet_g5v0d10v5 w=72 l=1 nf=8
 * NMOS follower
 * ------------------------------------------------------------------------------
 
+* The follower's drain sits 1.2 V below vdd. With its drain on vdd, impact
+* ionization at 5 V across it pulled current into its p-well on fe and bent
+* range B by 1.4 codes at ff_hot. The drop is poly of the bench current's kind,
+* so it holds at every corner.
+XRDROP ndrain vdd vss sky130_fd_pr__res_high_po w=2.85 l=25.6
+XCDROP ndrain vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
 * follower in an isolated p-well tied to its source, near weak inversion for gm
-XMNF   vdd pfollow fe fe sky130_fd_pr__nfet_g5v0d10v5 w=160 l=1 nf=16
+XMNF   ndrain pfollow fe fe sky130_fd_pr__nfet_g5v0d10v5 w=160 l=1 nf=16
 + ad=48 as=54 pd=169.6 ps=190.8
 
-* sink, 34 units for 340 uA, low Vov for fe down to 0.4 V
-XMNS   nmid ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=340 l=1 nf=34
+* One wide sink with no cascode, 34 units for 340 uA. It stays saturated
+* with fe at the bottom of range B, where a cascoded sink left saturation and
+* bent the pedestal.
+XMNS   fe ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=340 l=1 nf=34
 + ad=102 as=108 pd=360.4 ps=381.6
-
-* cascode, short and wide to stay saturated at the bottom of range B
-XMNK   fe ncas nmid vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8
-+ ad=24 as=30 pd=84.8 ps=106
 
 * ------------------------------------------------------------------------------
 * Estimated wire and well loads
@@ -85,12 +82,11 @@ XMNK   fe ncas nmid vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8
 * n-well of the PMOS follower and p-well over deep n-well of the NMOS follower
 CWPFOLLOW pfollow  vss 15f
 CWFE      fe       vss 30f
+CWDRAIN   ndrain   vss 5f
 CWPROBE   probe    vss 5f
 CWPGATE   pgate    vss 5f
 CWNGATE   ngate    vss 5f
 CWPCAS    pcas     vss 5f
-CWNCAS    ncas     vss 5f
 CWPMID    pmid     vss 5f
-CWNMID    nmid     vss 5f
 
 .ends geode_buffer

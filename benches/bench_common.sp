@@ -1,0 +1,19 @@
+* ==============================================================================
+* bench_common.sp -- bench current, window centres and comparison time
+* ==============================================================================
+
+* window centres, the held centre of each range at tt
+.param vofs_a = 2.214
+.param vofs_b = 0.745
+
+* Every comparison is made t_compare after the strobe's rising edge, so that
+* ref and the preamplifier recover from the held input's last move. The
+* co-simulation wrapper takes the same value from this line.
+.param    t_compare    = 15n
+.csparam compare_time = {t_compare}
+
+* bench current, 1.2 V across a kit res_high_po, mirrored in
+VBANDGAP bandgap 0 1.2
+XRSENSE  bandgap sense 0 sky130_fd_pr__res_high_po w=0.35 l=119
+VSENSE   sense 0 0
+FBIAS    vdd ibias VSENSE 1
