@@ -12,23 +12,31 @@ COSIM    := benches/geode_cosim.sv
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  := $(patsubst layout/%.tcl,$(BUILD)/gds/%.gds,$(wildcard layout/*.tcl))
 
-# record shapes of the co-simulated benches
-DC_SHAPE   := -DPOINTS=5 -DTRIGGER_NS=50 -DPHASE_STEP_PS=0 -DCAL_POINTS=2 -DFIRST_RUNG=0
-SINE_SHAPE := -DPOINTS=8 -DTRIGGER_NS=250 -DPHASE_STEP_PS=31250 -DCAL_POINTS=0 -DFIRST_RUNG=0
+# comparison time and trigger period, from the benches' own lines
+COMPARE_NS := $(shell sed -n 's/^\.param *t_compare *= *\([0-9]*\)n.*/\1/p' benches/bench_common.sp)
+TRIGGER_NS := $(shell sed -n 's/^\.param *t_trigger *= *\([0-9]*\)n.*/\1/p' benches/bench_common.sp)
+ifeq ($(COMPARE_NS)$(TRIGGER_NS),)
+$(error benches/bench_common.sp gives no t_compare or t_trigger)
+endif
 
-.PHONY: all cosim layout tb test signoff check capture clean
+# record shapes of the co-simulated benches
+DC_SHAPE   := -DPOINTS=5 -DTRIGGER_NS=$(TRIGGER_NS) -DPHASE_STEP_PS=0 -DCAL_POINTS=2 -DFIRST_RUNG=0
+SINE_SHAPE := -DPOINTS=16 -DTRIGGER_NS=250 -DPHASE_STEP_PS=15625 -DCAL_POINTS=0 -DFIRST_RUNG=0
+TIMING     := -DCOMPARE_NS=$(COMPARE_NS)
+
+.PHONY: all cosim layout tb test signoff check capture crossed clean
 
 all: cosim layout
 
 cosim: $(BUILD)/cosim/channel_dc.vvp $(BUILD)/cosim/channel_sine.vvp
 
-$(BUILD)/cosim/channel_dc.vvp: $(RTL) $(COSIM) Makefile
+$(BUILD)/cosim/channel_dc.vvp: $(RTL) $(COSIM) benches/bench_common.sp Makefile
 	mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 $(DC_SHAPE) -s geode_cosim -o $@ $(RTL) $(COSIM)
+	$(IVERILOG) -g2012 $(DC_SHAPE) $(TIMING) -s geode_cosim -o $@ $(RTL) $(COSIM)
 
-$(BUILD)/cosim/channel_sine.vvp: $(RTL) $(COSIM) Makefile
+$(BUILD)/cosim/channel_sine.vvp: $(RTL) $(COSIM) benches/bench_common.sp Makefile
 	mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 $(SINE_SHAPE) -s geode_cosim -o $@ $(RTL) $(COSIM)
+	$(IVERILOG) -g2012 $(SINE_SHAPE) $(TIMING) -s geode_cosim -o $@ $(RTL) $(COSIM)
 
 # drawn blocks, each script writes its own GDS
 layout: $(LAYOUTS)
@@ -58,10 +66,18 @@ signoff: all
 capture: all
 	signoff sim signoff/geode.toml channel_sine --corner tt
 
+# block benches at the crossed corners, outside CI, results in doc/design_notes.rst
+crossed: all
+	signoff run signoff/crossed/crossed_corners.toml
+
 clean:
 	rm -rf $(BUILD)
 
 # everything that CI runs: build, controller cases, measurement tests, sign-off
 check: all tb test
-	status=0; signoff run signoff/geode.toml || status=$$?; \
+	status=0; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=$$?; \
+	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status

@@ -8,9 +8,12 @@
 
 * Every comparison is made t_compare after the strobe's rising edge, so that
 * ref and the preamplifier recover from the held input's last move. The
-* co-simulation wrapper takes the same value from this line.
-.param    t_compare    = 15n
+* trigger period leaves ref 49 ns to settle after the controller's sclk edge
+* at t_compare + 6 ns. The co-simulation wrapper takes both values from here.
+.param    t_compare    = 25n
+.param    t_trigger    = 80n
 .csparam compare_time = {t_compare}
+.csparam trigger_time = {t_trigger}
 
 * bench current, 1.2 V across a kit res_high_po, mirrored in
 VBANDGAP bandgap 0 1.2

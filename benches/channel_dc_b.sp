@@ -3,7 +3,9 @@ channel_dc_b -- whole channel, five DC levels in range B
 * channel_dc_b.sp -- range ends, then 1/4, 1/2 and 3/4 of range B
 * ==============================================================================
 
-.param vofs     = 0.745
+.include $ROOT/benches/bench_common.sp
+
+.param vofs     = {vofs_b}
 .param probe0   = -0.100
 .param probe1   = 0.600
 .param probe2   = 0.075
@@ -33,8 +35,8 @@ RPROBE probe_src probe 50
 save v(finished) v(error)
 stop when v(finished) > 0.8
 
-* five points of at most 64 decisions of 50 ns
-tran 1n 17u 0 1n
+* five points of at most 64 decisions of 70 ns
+tran 1n 23u 0 1n
 
 if v(error)[length(v(error)) - 1] > 0.8
   echo "Error: unknown dout at sclk"

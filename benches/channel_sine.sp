@@ -3,7 +3,9 @@ channel_sine -- whole channel, 4 MHz sine in range A
 * channel_sine.sp -- equivalent-time capture of a 4 MHz bench sine
 * ==============================================================================
 
-.param vofs     = 2.214
+.include $ROOT/benches/bench_common.sp
+
+.param vofs     = {vofs_a}
 .param centre   = 1.75
 .param amplitude = 0.3
 .param frequency = 4e6
@@ -23,8 +25,8 @@ RPROBE probe_src probe 50
 save v(finished) v(error) i(VVDD)
 stop when v(finished) > 0.8
 
-* eight points of at most 64 decisions of 250 ns
-tran 2n 130u 0 2n
+* sixteen points of at most 64 decisions of 250 ns
+tran 2n 260u 0 2n
 
 if v(error)[length(v(error)) - 1] > 0.8
   echo "Error: unknown dout at sclk"

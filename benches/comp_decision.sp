@@ -3,9 +3,7 @@ comp_decision -- comparator trip point, decision time and held decision
 * comp_decision.sp -- comparator trip, decision time and recovery
 * ==============================================================================
 
-.include $ROOT/circuits/geode_bias.sp
-.include $ROOT/circuits/geode_th.sp
-.include $ROOT/circuits/geode_comp.sp
+.include $ROOT/benches/comp_harness.sp
 
 * ------------------------------------------------------------------------------
 * Stimulus parameters, moved by the control loops
@@ -14,58 +12,10 @@ comp_decision -- comparator trip point, decision time and held decision
 * fe sits at level_first, then moves to level_second at time move
 .param level_first  = 1.2
 .param level_second = 1.2
-.param move         = 13n
+.param move         = {t_compare + 11n}
 .param ref_level    = 1.2
 .csparam vdd_level  = {vdd}
 .csparam vccd_level = {vccd}
-
-* ------------------------------------------------------------------------------
-* Supplies and bias current
-* ------------------------------------------------------------------------------
-
-VDD  vdd  0 {vdd}
-VCCD vccd 0 {vccd}
-
-* ibias: 1.2 V across a kit res_high_po, mirrored in by a CCCS
-VBANDGAP bandgap 0 1.2
-XRSENSE  bandgap sense 0 sky130_fd_pr__res_high_po w=0.35 l=119
-VSENSE   sense 0 0
-FBIAS    vdd ibias VSENSE 1
-
-XBIAS ibias ib_buf ib_comp ib_dac vdd 0 geode_bias
-VBUF  vdd ib_buf 1.2
-VDAC  vdd ib_dac 1.2
-
-* ------------------------------------------------------------------------------
-* Input, track-and-hold and DAC load on ref
-* ------------------------------------------------------------------------------
-
-VIN  fe_source 0 pwl(0 {level_first} {move} {level_first} {move+0.1n} {level_second})
-RIN  fe_source fe 50
-XTH  fe held strobe vdd 0 geode_th
-
-VREF   ref_source 0 {ref_level}
-XRLOAD ref_source ref 0 sky130_fd_pr__res_high_po w=0.35 l=8
-
-* ------------------------------------------------------------------------------
-* Strobe and clk, triggers at 2 ns and 52 ns
-* ------------------------------------------------------------------------------
-
-VSTROBE strobe_source 0 pulse(0 {vdd} 2n 0.1n 0.1n 9.9n 50n)
-RSTROBE strobe_source strobe 50
-VCLK    clk_source 0 pulse(0 {vdd} 4n 0.1n 0.1n 4.9n 50n)
-RCLK    clk_source clk 50
-
-* ------------------------------------------------------------------------------
-* Comparator, loaded by a logic input on vccd
-* ------------------------------------------------------------------------------
-
-XCOMP held ref clk dout ib_comp vdd vccd 0 geode_comp
-
-XLOADP load dout vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLOADN load dout 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-+ ad=0.19 as=0.19 pd=1.88 ps=1.88
 
 * the NOR latch is bistable with both inputs low, so its operating point is pinned
 .nodeset v(xcomp.decision)=0
@@ -81,6 +31,13 @@ let vdd_half  = vdd_level/2
 let vccd_half = vccd_level/2
 let vccd_low  = 0.2*vccd_level
 let vccd_high = 0.8*vccd_level
+
+* dout is read after clk falls, so the NOR latch must hold it
+let clk_at   = 2e-9 + compare_time
+let read_one = clk_at + 6.05e-9
+let stop_one = clk_at + 6.2e-9
+let read_two = read_one + period_s
+let stop_two = stop_one + period_s
 
 * every vector is made here, before any analysis, so that it lives in the
 * constant plot and survives each new transient plot
@@ -148,9 +105,9 @@ while m < 3
     alterparam level_first  = $&middle
     alterparam level_second = $&middle
     reset
-    tran 20p 10.2n
-    meas tran level_read find v(dout) at=10.05n
-    meas tran held_read  find v(held) at=4n
+    tran 20p $&stop_one
+    meas tran level_read find v(dout) at=$&read_one
+    meas tran held_read  find v(held) at=$&clk_at
     if level_read > vccd_high
       let high = middle
       let held_high = held_read
@@ -190,14 +147,13 @@ while m < 3
     let second = trip_fe[m] + polarity*0.001
     alterparam level_first  = $&first
     alterparam level_second = $&second
-    alterparam move = 13e-9
-    reset
-    tran 20p 60.2n
-    meas tran first_read  find v(dout) at=10.05n
-    meas tran second_read find v(dout) at=60.05n
+        reset
+    tran 20p $&stop_two
+    meas tran first_read  find v(dout) at=$&read_one
+    meas tran second_read find v(dout) at=$&read_two
     let delay = -1
     if polarity > 0
-      meas tran delay trig v(clk) val=$&vdd_half rise=2 targ v(dout) val=$&vccd_half rise=1 td=50n
+      meas tran delay trig v(clk) val=$&vdd_half rise=2 targ v(dout) val=$&vccd_half rise=1 td=$&period_s
       if first_read > vccd_low
         let held_fails = held_fails + 1
       end
@@ -205,7 +161,7 @@ while m < 3
         let held_fails = held_fails + 1
       end
     else
-      meas tran delay trig v(clk) val=$&vdd_half rise=2 targ v(dout) val=$&vccd_half fall=1 td=50n
+      meas tran delay trig v(clk) val=$&vdd_half rise=2 targ v(dout) val=$&vccd_half fall=1 td=$&period_s
       if first_read < vccd_high
         let held_fails = held_fails + 1
       end
@@ -253,9 +209,9 @@ while m < 3
       alterparam level_first  = $&before
       alterparam level_second = $&middle
       reset
-      tran 20p 10.2n
-      meas tran level_read find v(dout) at=10.05n
-      meas tran held_read  find v(held) at=4n
+      tran 20p $&stop_one
+      meas tran level_read find v(dout) at=$&read_one
+      meas tran held_read  find v(held) at=$&clk_at
       if level_read > vccd_high
         let high = middle
         let held_high = held_read

@@ -4,18 +4,12 @@
 * Included by the DAC decks, which drive the code lines lt0..lt30 and lb0..lb4
 * and give the analysis.
 
-.param vofs_a = 2.214
-.param vofs_b = 0.745
+.include $ROOT/benches/bench_common.sp
 .csparam centre_b = {vofs_b}
 
 VVDD  vdd  0 {vdd}
 VVCCD vccd 0 {vccd}
 
-* bench current, 1.2 V across a kit res_high_po, mirrored in
-VBG    bandgap 0 1.2
-XRREF  bandgap rsense 0 sky130_fd_pr__res_high_po w=0.35 l=119
-VSENSE rsense 0 0
-FIBIAS vdd ibias VSENSE 1
 XBIAS  ibias ib_buf ib_comp ib_dac vdd 0 geode_bias
 
 * the other two bias outputs held where their blocks hold them

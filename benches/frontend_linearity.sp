@@ -62,6 +62,7 @@ let range    = 0
 let lsb      = 0.9/1024
 let read_at  = 5e-9 + compare_time - 0.5e-9
 let before   = 5e-9 - 0.05e-9
+let stop_at  = read_at + 0.2e-9
 
 * ------------------------------------------------------------------------------
 * Held level just before the comparison, at each probe level
@@ -79,7 +80,7 @@ while range < 2
     alterparam level     = $&level
     alterparam ref_level = $&ref_now
     reset
-    tran 20p $&read_at 0 50p
+    tran 20p $&stop_at 0 50p
     meas tran held_read find v(held) at=$&read_at
     meas tran fe_read   find v(fe)   at=$&before
     if range = 0

@@ -3,6 +3,7 @@ frontend_step -- 300 mV steps held 2 ns and 40 ns after the edge
 * frontend_step.sp -- step settling and pedestal of the front end
 * ==============================================================================
 
+.include $ROOT/benches/bench_common.sp
 .include $ROOT/circuits/geode_bias.sp
 .include $ROOT/circuits/geode_buffer.sp
 .include $ROOT/circuits/geode_th.sp
@@ -19,17 +20,11 @@ frontend_step -- 300 mV steps held 2 ns and 40 ns after the edge
 .param edge         = 3n
 
 * ------------------------------------------------------------------------------
-* Supplies and bias current
+* Supplies and bias
 * ------------------------------------------------------------------------------
 
 VDD  vdd  0 {vdd}
 VCCD vccd 0 {vccd}
-
-* ibias: 1.2 V across a kit res_high_po, mirrored in by a CCCS
-VBANDGAP bandgap 0 1.2
-XRSENSE  bandgap sense 0 sky130_fd_pr__res_high_po w=0.35 l=119
-VSENSE   sense 0 0
-FBIAS    vdd ibias VSENSE 1
 
 XBIAS ibias ib_buf ib_comp ib_dac vdd 0 geode_bias
 VDAC  vdd ib_dac 1.2

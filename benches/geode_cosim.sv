@@ -38,10 +38,10 @@ module geode_cosim (
     localparam int START_PS     = `START_NS * 1000;
 
     // trigger timing from the strobe's rising edge, ps
-    localparam int CLK_RISE_PS    = 2000;
-    localparam int CLK_FALL_PS    = 7000;
-    localparam int SCLK_RISE_PS   = 8000;
-    localparam int STROBE_FALL_PS = 10000;
+    localparam int CLK_RISE_PS    = `COMPARE_NS * 1000;
+    localparam int CLK_FALL_PS    = CLK_RISE_PS + 5000;
+    localparam int SCLK_RISE_PS   = CLK_RISE_PS + 6000;
+    localparam int STROBE_FALL_PS = CLK_RISE_PS + 8000;
 
     logic        strobe = 1'b0;
     logic        clk = 1'b0;
