@@ -133,12 +133,13 @@ XSTEER tail on off ref dump bias_cascode vdd vss geode_dac_steer width=4 length=
 * Reference stack, 10 uA sunk at ib_dac
 * ------------------------------------------------------------------------------
 
-* Stacked diodes of three unary sources, 96 units. The cells' cascode gate sits
-* one cascode Vsg below the source gate, so each cell source sees the diode's
-* own Vsd.
+* Stacked diodes of three unary sources, 96 units. The diode cascode's well
+* is on its source as in every cell, because on vdd its body effect held
+* bias_cascode at 1.41 V at ss_cold and the cells' cascodes left saturation
+* above ref of about 2.5 V.
 XMDSOURCE source_diode source_diode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 m=3
 + ad=4.8 as=4.8 pd=20.6 ps=20.6
-XMDCASCODE ib_dac ib_dac source_diode vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2
+XMDCASCODE ib_dac ib_dac source_diode source_diode sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2
 + ad=14.4 as=14.4 pd=97 ps=97
 
 * gate line filters, decoupled to vdd, keep kicks and bias noise off the cells
@@ -182,7 +183,11 @@ XMCASFEEDCASCODE cascode_gate bias_cascode cascode_feed vdd sky130_fd_pr__pfet_g
 XMCASDIODE cascode_gate cascode_gate cascode_foot vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1
 + ad=15 as=15 pd=101 ps=101
 XRCASFOOT cascode_foot vss vss sky130_fd_pr__res_high_po w=0.35 l=21.6
-XCCASGATE cascode_gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* The wide cascode's Cgd kicks its gate by 31 mV on a full-scale step of ref,
+* and a 200 fF line left ref 17 LSB off 49 ns later at ss_cold. The line is
+* held by 3.6 pF.
+XCCASGATE cascode_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
 
 * ------------------------------------------------------------------------------
 * Load, ref to vofs
