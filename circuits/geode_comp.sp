@@ -13,8 +13,10 @@ XMDIODE ib_comp ib_comp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1
 + ad=3 as=3 pd=11.2 ps=11.2
 * low Vov keeps the tail in saturation at a common mode of 2.6 V and 4.5 V
 
-* gate line filter, decoupled to vdd
-XRGATE ib_comp bias_gate vss sky130_fd_pr__res_high_po w=0.35 l=40
+* Gate line decoupled to vdd, with a short resistor. The tail's Cgd kicks
+* this line when a held step moves the common source, and a 40 kOhm filter
+* held that kick past the comparison, shifting the trip by 1.9 mV at ss_cold.
+XRGATE ib_comp bias_gate vss sky130_fd_pr__res_high_po w=0.35 l=4
 XCGATE bias_gate vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ------------------------------------------------------------------------------
@@ -118,29 +120,5 @@ XMOUTP dout decision_bar vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 + ad=2.4 as=2.4 pd=9.2 ps=9.2
 XMOUTN dout decision_bar vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 + ad=1.2 as=1.2 pd=5.2 ps=5.2
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-CWHELD     held         vss 5f
-CWREF      ref          vss 5f
-CWCLK      clk          vss 5f
-CWBIAS     ib_comp      vss 10f
-CWGATE     bias_gate    vss 5f
-CWTAIL     pre_tail     vss 5f
-CWPREHELD  pre_held     vss 5f
-CWPREREF   pre_ref      vss 5f
-CWPAIRH    pair_held    vss 2f
-CWPAIRR    pair_ref     vss 2f
-CWCLKBAR   clk_bar      vss 5f
-CWLTAIL    latch_tail   vss 2f
-CWNODEH    node_held    vss 2f
-CWNODER    node_ref     vss 2f
-CWOUTH     out_held     vss 3f
-CWOUTR     out_ref      vss 3f
-CWDEC      decision     vss 2f
-CWDECBAR   decision_bar vss 2f
-CWDOUT     dout         vss 5f
 
 .ends geode_comp
