@@ -29,6 +29,14 @@ XMND   nref nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1
 XRN    nref ngate vss sky130_fd_pr__res_high_po w=0.35 l=50
 XCN    ngate vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
+* NMOS cascode gate, sink just saturated at the bottom of range B
+XMPN   ncas_ref pgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1
++ ad=3 as=3 pd=11.2 ps=11.2
+XMNB   ncas_ref ncas_ref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8
++ ad=0.6 as=0.6 pd=3.2 ps=3.2
+XRNC   ncas_ref ncas vss sky130_fd_pr__res_high_po w=0.35 l=50
+XCNC   ncas vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
 * PMOS cascode gate, shares the 4.5 V headroom at probe = 2.1 V
 XMNP   pcas_ref ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1
 + ad=6 as=6 pd=21.2 ps=21.2
@@ -69,24 +77,15 @@ XCDROP ndrain vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XMNF   ndrain pfollow fe fe sky130_fd_pr__nfet_g5v0d10v5 w=160 l=1 nf=16
 + ad=48 as=54 pd=169.6 ps=190.8
 
-* One wide sink with no cascode, 34 units for 340 uA. It stays saturated
-* with fe at the bottom of range B, where a cascoded sink left saturation and
-* bent the pedestal.
-XMNS   fe ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=340 l=1 nf=34
+* sink, 34 units for 340 uA, low Vov for fe down to 0.4 V
+XMNS   nmid ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=340 l=1 nf=34
 + ad=102 as=108 pd=360.4 ps=381.6
 
-* ------------------------------------------------------------------------------
-* Estimated wire and well loads
-* ------------------------------------------------------------------------------
-
-* n-well of the PMOS follower and p-well over deep n-well of the NMOS follower
-CWPFOLLOW pfollow  vss 15f
-CWFE      fe       vss 30f
-CWDRAIN   ndrain   vss 5f
-CWPROBE   probe    vss 5f
-CWPGATE   pgate    vss 5f
-CWNGATE   ngate    vss 5f
-CWPCAS    pcas     vss 5f
-CWPMID    pmid     vss 5f
+* Cascode, short and wide. A sink with no cascode put its 100 fF of Cgd
+* between fe and its filtered gate line, and a 300 mV step left 3.4 mV at fe
+* 40 ns later, so the cascode stays although it nears the edge of saturation
+* at the bottom of range B.
+XMNK   fe ncas nmid vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8
++ ad=24 as=30 pd=84.8 ps=106
 
 .ends geode_buffer
