@@ -54,16 +54,4 @@ XDUMMY held dummy_gate held vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5
 * about 104 fF, bottom plate on vss
 XHOLD held vss sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-CWBAR    strobe_bar  vss 3f
-CWBUF    strobe_buf  vss 3f
-CWPASS   pass_out    vss 3f
-CWSWITCH switch_gate vss 5f
-CWDUMMY  dummy_gate  vss 5f
-CWHELD   held        vss 10f
-CWFE     fe          vss 5f
-
 .ends geode_th
