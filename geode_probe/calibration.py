@@ -4,6 +4,8 @@
 
 from dataclasses import dataclass
 
+import numpy as np
+
 from geode_probe import RecordError
 
 SPAN_V = 0.9
@@ -41,6 +43,9 @@ def calibrate(low, high, level_lo, level_hi):
             raise CalibrationError(f"{name} end at code {point.code} has its timeout flag set")
     if high.code <= low.code:
         raise CalibrationError(f"high end code {high.code} is not above low end code {low.code}")
+    if not (np.isfinite(level_lo) and np.isfinite(level_hi) and level_hi > level_lo):
+        raise CalibrationError(f"high end level {level_hi} V is not above "
+                               f"low end level {level_lo} V")
     return Calibration(low.code, high.code, level_lo, level_hi)
 
 

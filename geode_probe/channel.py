@@ -48,13 +48,12 @@ def sine_figures(points, frequency):
     if any(point.timeout or point.clip for point in points):
         bad = [point.index for point in points if point.timeout or point.clip]
         raise RecordError(f"points {bad} ended on a timeout or clip flag")
-    period_ns = 1e9 / frequency
-    times = np.array([point.strobe_ns % period_ns for point in points]) * 1e-9
+    times = np.array([point.strobe_ns for point in points]) * 1e-9
     codes = np.array([point.code for point in points], dtype=float)
     fit = fit_sine(times, codes, frequency)
     return {
         "sndr_db": sndr_db(fit),
-        "sfdr_db": sfdr_db(codes[np.argsort(times)]),
+        "sfdr_db": sfdr_db(times, codes, frequency),
         "fit_err_codes": float(np.max(np.abs(fit.residual))),
         "amplitude_codes": fit.amplitude,
         "points": len(points),
@@ -83,6 +82,8 @@ def main(arguments=None):
 
     # one comparison a trigger, since the transistor benches run N_comp = 1
     triggers = sum(point.decisions for point in points)
+    if triggers == 0:
+        raise RecordError("record holds no decisions")
     report({"cpu_s_per_trigger": read_cpu_seconds(folder / "run.log") / triggers})
 
 

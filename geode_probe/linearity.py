@@ -19,8 +19,11 @@ def dnl_inl(levels):
     levels = np.asarray(levels, dtype=float)
     if levels.ndim != 1 or levels.size < 3:
         raise RecordError("a transfer needs at least three levels")
+    if not np.all(np.isfinite(levels)):
+        bad = np.flatnonzero(~np.isfinite(levels))
+        raise RecordError(f"transfer level is not finite at codes {bad.tolist()}")
     lsb = (levels[-1] - levels[0]) / (levels.size - 1)
-    if not np.isfinite(lsb) or lsb <= 0:
+    if lsb <= 0:
         raise RecordError("the transfer does not rise from its first to its last code")
     dnl = np.diff(levels) / lsb - 1.0
     inl = (levels - levels[0]) / lsb - np.arange(levels.size)

@@ -20,11 +20,22 @@ class Point:
     strobe_ns: float
 
 
-def _lines(path):
+def _text(path, kind="record"):
     path = Path(path)
     if not path.is_file():
-        raise RecordError(f"{path}: no such record")
-    rows = [line.split() for line in path.read_text().splitlines()]
+        raise RecordError(f"{path}: no such {kind}")
+    data = path.read_bytes()
+    if b"\0" in data:
+        raise RecordError(f"{path}: {kind} is binary (NUL bytes)")
+    try:
+        return path, data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise RecordError(f"{path}: {kind} is not UTF-8 text ({error.reason})") from None
+
+
+def _lines(path):
+    path, text = _text(path)
+    rows = [line.split() for line in text.splitlines()]
     rows = [row for row in rows if row and not row[0].startswith("#")]
     if not rows:
         raise RecordError(f"{path}: record is empty")
@@ -43,8 +54,14 @@ def read_points(path):
                           int(row[4]), float(row[5]))
         except ValueError as error:
             raise RecordError(f"{path}: point {number} cannot be read ({error})") from None
-        if row[2] not in "01" or row[3] not in "01" or not 0 <= point.code <= 1023:
-            raise RecordError(f"{path}: point {number} is out of range")
+        if row[2] not in ("0", "1") or row[3] not in ("0", "1"):
+            raise RecordError(f"{path}: point {number} has a flag other than 0 or 1")
+        if not 0 <= point.code <= 1023:
+            raise RecordError(f"{path}: point {number} has code {point.code}")
+        if point.decisions < 0:
+            raise RecordError(f"{path}: point {number} has {point.decisions} decisions")
+        if not (np.isfinite(point.strobe_ns) and point.strobe_ns >= 0):
+            raise RecordError(f"{path}: point {number} has strobe time {point.strobe_ns} ns")
         if point.index != number:
             raise RecordError(f"{path}: point {number} is numbered {point.index}")
         points.append(point)
@@ -67,14 +84,15 @@ def read_levels(path, count=None):
 
 def read_cpu_seconds(path):
     """Analysis time that ngspice's rusage printed into its log."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: no such log")
+    path, text = _text(path, "log")
     marker = "Total analysis time (seconds) ="
-    for line in path.read_text(errors="replace").splitlines():
+    for line in text.splitlines():
         if line.strip().startswith(marker):
             try:
-                return float(line.split("=", 1)[1])
+                seconds = float(line.split("=", 1)[1])
             except ValueError:
                 raise RecordError(f"{path}: analysis time cannot be read: {line!r}") from None
+            if not (np.isfinite(seconds) and seconds >= 0):
+                raise RecordError(f"{path}: analysis time is {seconds} s")
+            return seconds
     raise RecordError(f"{path}: no analysis time in the log")

@@ -1,5 +1,5 @@
 # ==============================================================================
-# sinefit.py -- four-parameter sine fit, SNDR and SFDR
+# sinefit.py -- sine fit at a known frequency, SNDR and SFDR
 # ==============================================================================
 
 from dataclasses import dataclass
@@ -7,6 +7,9 @@ from dataclasses import dataclass
 import numpy as np
 
 from geode_probe import RecordError
+
+HARMONICS = 5
+CONDITION_LIMIT = 1e6
 
 
 @dataclass(frozen=True)
@@ -21,66 +24,74 @@ class SineFit:
         return self.amplitude * np.cos(2 * np.pi * self.frequency * times + self.phase) + self.offset
 
 
-def _three_parameter(times, samples, frequency):
-    omega = 2 * np.pi * frequency
-    basis = np.column_stack([np.cos(omega * times), np.sin(omega * times), np.ones_like(times)])
-    solution, *_ = np.linalg.lstsq(basis, samples, rcond=None)
-    return solution, basis
-
-
-def fit_sine(times, samples, frequency, iterations=20):
-    """Least-squares fit of A cos(2 pi f t + phi) + C, frequency refined.
-
-    Follows the four-parameter fit of IEEE Std 1241 (Terminology and Test
-    Methods for Analog-to-Digital Converters), started from a three-parameter
-    fit at the nominal frequency.
-    """
+def _harmonic_fit(times, samples, frequency, harmonics):
+    """Least-squares offset, fundamental and harmonics at their known frequencies."""
     times = np.asarray(times, dtype=float)
     samples = np.asarray(samples, dtype=float)
-    if times.shape != samples.shape or times.ndim != 1:
+    if times.ndim != 1 or times.shape != samples.shape:
         raise RecordError("times and samples must be one-dimensional and of equal length")
-    if samples.size < 8:
-        raise RecordError(f"a sine fit needs at least 8 samples, got {samples.size}")
     if not (np.all(np.isfinite(times)) and np.all(np.isfinite(samples))):
         raise RecordError("record holds a value that is not finite")
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise RecordError(f"frequency {frequency} is not a positive number")
+    columns = 1 + 2 * harmonics
+    if samples.size <= columns:
+        raise RecordError(f"a fit of {columns} terms needs more than {columns} samples, "
+                          f"got {samples.size}")
 
-    (a, b, c), _ = _three_parameter(times, samples, frequency)
-    omega = 2 * np.pi * frequency
-    for _ in range(iterations):
-        basis = np.column_stack([
-            np.cos(omega * times), np.sin(omega * times), np.ones_like(times),
-            -a * times * np.sin(omega * times) + b * times * np.cos(omega * times),
-        ])
-        (a, b, c, delta), *_ = np.linalg.lstsq(basis, samples, rcond=None)
-        omega += delta
-        if abs(delta) < 1e-12 * omega:
-            break
+    phases = 2 * np.pi * frequency * times
+    basis = np.column_stack([np.ones_like(phases)] + [
+        term(order * phases) for order in range(1, harmonics + 1) for term in (np.cos, np.sin)])
 
-    amplitude = float(np.hypot(a, b))
-    if amplitude == 0.0:
+    # Phases that coincide but for rounding leave the fit as good as rank
+    # deficient, so an ill-conditioned design is refused with the singular one.
+    if np.linalg.cond(basis) > CONDITION_LIMIT:
+        raise RecordError("design matrix is rank deficient: the sample phases "
+                          f"cannot separate {columns} terms")
+    solution, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    if np.hypot(solution[1], solution[2]) <= 1e-9 * np.max(np.abs(samples)):
         raise RecordError("record holds no sine")
-    phase = float(np.arctan2(-b, a))
-    fit = SineFit(amplitude, phase, float(c), omega / (2 * np.pi), np.zeros(0))
-    return SineFit(fit.amplitude, fit.phase, fit.offset, fit.frequency, samples - fit.at(times))
+    return solution, samples - basis @ solution
+
+
+def fit_sine(times, samples, frequency):
+    """Three-parameter least-squares fit of A cos(2 pi f t + phi) + C.
+
+    Follows the three-parameter fit of IEEE Std 1241 (Terminology and Test
+    Methods for Analog-to-Digital Converters) at the bench frequency. The
+    frequency is never refined, because on a short record a free frequency
+    takes up distortion and noise and reads high.
+    """
+    (offset, cosine, sine), residual = _harmonic_fit(times, samples, frequency, 1)
+    return SineFit(float(np.hypot(cosine, sine)), float(np.arctan2(-sine, cosine)),
+                   float(offset), float(frequency), residual)
 
 
 def sndr_db(fit):
-    noise = np.sqrt(np.mean(fit.residual ** 2))
+    """SNDR in dB of a three-parameter fit.
+
+    Signal power is A^2 / 2. Noise and distortion power is the sum of the
+    squared residuals divided by N - 3, the degrees of freedom left after
+    the fit, which keeps a short record from reading high.
+    """
+    noise = np.sum(fit.residual ** 2) / (fit.residual.size - 3)
     if noise == 0.0:
         return float("inf")
-    return float(20 * np.log10(fit.amplitude / np.sqrt(2) / noise))
+    return float(10 * np.log10(fit.amplitude ** 2 / 2 / noise))
 
 
-def sfdr_db(samples):
-    """SFDR of a record that holds exactly one period, equally spaced."""
-    samples = np.asarray(samples, dtype=float)
-    if samples.size < 8:
-        raise RecordError(f"SFDR needs at least 8 samples, got {samples.size}")
-    spectrum = np.abs(np.fft.rfft(samples - samples.mean()))
-    fundamental = spectrum[1]
-    spur = spectrum[2:].max()
-    if fundamental == 0.0:
-        raise RecordError("record holds no fundamental")
+def sfdr_db(times, samples, frequency, harmonics=HARMONICS):
+    """SFDR in dB, fundamental over the largest of harmonics 2 to harmonics.
+
+    Offset, fundamental and harmonics are fitted together by least squares
+    at their known frequencies on the given sample times, so the record
+    needs no equal spacing. Content between the harmonics is not seen.
+    """
+    if harmonics < 2:
+        raise ValueError("SFDR needs at least the second harmonic")
+    solution, _ = _harmonic_fit(times, samples, frequency, harmonics)
+    amplitudes = np.hypot(solution[1::2], solution[2::2])
+    spur = amplitudes[1:].max()
     if spur == 0.0:
         return float("inf")
-    return float(20 * np.log10(fundamental / spur))
+    return float(20 * np.log10(amplitudes[0] / spur))
