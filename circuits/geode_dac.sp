@@ -142,10 +142,14 @@ XMDSOURCE source_diode source_diode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=
 XMDCASCODE ib_dac ib_dac source_diode source_diode sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2
 + ad=14.4 as=14.4 pd=97 ps=97
 
-* gate line filters, decoupled to vdd, keep kicks and bias noise off the cells
+* source gate line filtered against bias noise, decoupled to vdd
 XRSOURCE source_diode bias_source vss sky130_fd_pr__res_high_po w=0.35 l=40
 XCSOURCE bias_source vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XRCASCODE ib_dac bias_cascode vss sky130_fd_pr__res_high_po w=0.35 l=40
+
+* The cascode gate line takes the steered nodes' swing through 31 cascodes'
+* Cgd on a full-scale step, and a 40 kOhm filter held that kick for tens of
+* ns. It has a short resistor, since cascode gate noise hardly reaches ref.
+XRCASCODE ib_dac bias_cascode vss sky130_fd_pr__res_high_po w=0.35 l=2
 XCCASCODE bias_cascode vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ------------------------------------------------------------------------------
