@@ -49,18 +49,20 @@ XCC    pcas vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 * PMOS follower
 * ------------------------------------------------------------------------------
 
-* source, 42 units for 420 uA
-XMPCS  pmid pgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=210 l=1 nf=42
-+ ad=63 as=66 pd=235.2 ps=246.4
+* source, 50 units for 500 uA
+XMPCS  pmid pgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=250 l=1 nf=50
++ ad=75 as=78 pd=280 ps=293.3
 
 * The cascode keeps pfollow's swing off the source's Cgd, so the step leaves
 * no charge on pgate.
-XMPCC  pfollow pcas pmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=6
-+ ad=18 as=24 pd=63.6 ps=84.8
+XMPCC  pfollow pcas pmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=72 l=1 nf=6
++ ad=21.6 as=28.8 pd=76.3 ps=101.8
 
-* follower in its own n-well tied to its source, Vsg near 1.45 V sets the shift
-XMPF   vss probe pfollow pfollow sky130_fd_pr__pfet_g5v0d10v5 w=72 l=1 nf=8
-+ ad=21.6 as=27 pd=76.8 ps=96
+* Follower in its own n-well tied to its source. At 72 um its gm of 1.2 mS
+* with the extracted load on pfollow put a pole near 700 MHz at ss and 85 C,
+* so it is wider and carries 500 uA.
+XMPF   vss probe pfollow pfollow sky130_fd_pr__pfet_g5v0d10v5 w=108 l=1 nf=12
++ ad=32.4 as=37.8 pd=114 ps=132
 
 * ------------------------------------------------------------------------------
 * NMOS follower

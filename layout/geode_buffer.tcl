@@ -139,11 +139,12 @@ proc ringvia {name side y0 y1} {
 # Followers, sink and current sources, w per finger
 # ------------------------------------------------------------------------------
 
-# PMOS follower in its own n-well, tied to pfollow through the guard ring
-fet XMPF p 0 0 9 1 8 {n e w}
-# cascode above it, then the 42-finger source
-fet XMPCC p 0 16 10 1 6 {n e w}
-fet XMPCS p 23 29.5 5 1 42 {s e w}
+# PMOS follower in its own n-well, tied to pfollow through the guard ring.
+# It grows to the west to keep its well 4.5 um clear of the deep n-well.
+fet XMPF p -2.58 0 9 1 12 {n e w}
+# cascode above it, then the 50-finger source
+fet XMPCC p 0 17 12 1 6 {n e w}
+fet XMPCS p 18 30.5 5 1 50 {s e w}
 
 # NMOS follower over deep n-well, the p-well tied to fe through the guard ring
 fet XMNF n 25 0 10 1 16 {s e w}
@@ -168,7 +169,7 @@ set sink_right [expr {$sink_x + [dev XMNS gx]}]
 # Straps and plates stay narrow and off the gates, since every um2 of m2
 # over pcas, ndrain or pmid loads pfollow.
 strap XMPF 1 2.9 4.2
-strap XMPCC 1 -4.7 -3.4 "" 4.2
+strap XMPCC 1 -5.7 -4.4 "" 4.2
 rect m2 2.5 2.85 4.2 12.65
 via1 2.6 [expr {[dev XMPF gy] - 0.13}] 4.1 [expr {[dev XMPF gy] + 0.13}]
 rect m2 2.5 6.9 20 7.9
@@ -197,19 +198,19 @@ strap XMNS 1 0.3 4.7 [expr {[column XMNK 8] - 0.2}]
 # pmid: XMPCS drain, XMPCC source
 # ------------------------------------------------------------------------------
 
-strap XMPCC 0 0.3 4.7
+strap XMPCC 0 0.3 5.7
 strap XMPCS 1 -2.2 -0.25
-rect m2 -4.07 16.25 4.07 29.3
+rect m2 -4.07 17.25 4.07 30.3
 
 # ------------------------------------------------------------------------------
 # vdd: XMPCS source, wells, deep n-well ring, m3 rail
 # ------------------------------------------------------------------------------
 
-strap XMPCS 0 0.25 2.2 [expr {23 - [dev XMPCS gx] - 0.2}] [expr {23 + [dev XMPCS gx] + 0.2}]
+strap XMPCS 0 0.25 2.2 [expr {[dev XMPCS x] - [dev XMPCS gx] - 0.2}] [expr {[dev XMPCS x] + [dev XMPCS gx] + 0.2}]
 ringvia XMPCS -1 0.35 2.1
 ringvia XMPCS 1 0.35 2.1
-via2 -3 30.0 49 31.45
-rect m3 -5 29.6 51 37
+via2 -13 31.0 49 32.45
+rect m3 -15 29.6 51 37
 
 # deep n-well ring up to the vdd plate over XMPCS
 via1 [expr {$dnw_tap - 0.13}] 5.0 [expr {$dnw_tap + 0.13}] 7.0
@@ -218,7 +219,7 @@ via2 [expr {$dnw_tap - 0.3}] 23.6 [expr {$dnw_tap + 0.3}] 24.4
 rect m3 [expr {$dnw_tap - 0.6}] 23.5 [expr {$dnw_tap + 0.6}] 30
 
 # XMPCC well joined to XMPCS well in m1
-rect m1 4.0 [expr {16 + [dev XMPCC gy]}] 4.4 [expr {29.5 - [dev XMPCS gy]}]
+rect m1 4.0 [expr {[dev XMPCC y] + [dev XMPCC gy]}] 4.4 [expr {[dev XMPCS y] - [dev XMPCS gy]}]
 
 rect m3 -17 33.8 106.5 37
 
@@ -249,8 +250,8 @@ rect m3 80.5 33.8 83.5 39
 # vss: XMPF drain, XMNS source, rings, m2 rail, m3 spine on the left
 # ------------------------------------------------------------------------------
 
-strap XMPF 0 -4.2 -0.3 -9.5
-rect m2 -9.5 -12 -7.5 -0.25
+strap XMPF 0 -4.2 -0.3 -14
+rect m2 -14 -12 -12 -0.25
 
 strap XMNS 0 -4.7 -0.3 [expr {$sink_left - 0.2}] [expr {$sink_right + 0.2}]
 ringvia XMNS -1 -4.6 -0.4
@@ -452,9 +453,9 @@ rect m4 [expr {$x - 0.3}] [expr {$y0 + 0.1}] 41.5 [expr {$y1 - 0.1}]
 
 # pgate into XMPCS
 lassign [gatebar XMPCS 1] x0 x1 y1 y0
-rect m1 $x0 $y0 $x1 34.3
-via1 47.7 33.5 48.3 34.1
-rect m2 47.6 33.45 48.4 [expr {[lindex $track(pgate) 1] + 0.05}]
+rect m1 $x0 $y0 $x1 35.3
+via1 47.7 34.5 48.3 35.1
+rect m2 47.6 34.45 48.4 [expr {[lindex $track(pgate) 1] + 0.05}]
 via2 47.7 [expr {[lindex $track(pgate) 0] + 0.2}] 48.3 [expr {[lindex $track(pgate) 1] - 0.2}]
 
 # pgate line on the east side
