@@ -2,9 +2,9 @@
 * bench_common.sp -- bench current, window centres and comparison time
 * ==============================================================================
 
-* window centres, the held centre of each range at tt
-.param vofs_a = 2.214
-.param vofs_b = 0.745
+* window centres, the midpoint of each range's held ends at tt (frontend_linearity)
+.param vofs_a = 2.184
+.param vofs_b = 0.734
 
 * Every comparison is made t_compare after the strobe's rising edge, so that
 * ref and the preamplifier recover from the held input's last move. The
