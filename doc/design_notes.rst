@@ -158,3 +158,87 @@ tt, whose triggers are 250 ns long (``signoff sim`` runs of
 was cut to eight points a period, 80 decisions and 6.8 CPU minutes. Its
 points move up to 260 codes apart, so later points start on rung 64, and
 rung 16 is kept for records whose points move little.
+
+2. Corners and extraction
+=========================
+
+The failures below were met while closing the rows at every corner and with
+the buffer, track-and-hold and comparator drawn. Figures come from
+``signoff sim`` runs of the named bench on 2026-12-20, at the corner named.
+
+2.1 Buffer
+----------
+
+**Impact ionization in the NMOS follower.** With its drain on vdd, the
+follower has 5 V across it at the bottom of range B at ff_hot, and the
+impact-ionization current that it pulls into its p-well on fe bent fe
+against pfollow by -1.4 codes at 1/2 of range B (a DC sweep of the buffer
+alone). A drain at a fixed 3.5 V brought this to -0.4 codes. The drain now
+sits 1.2 V below vdd, across a res_high_po of the bench current's kind with
+1 pF to vdd, so the drop holds at every corner.
+
+**Sink without a cascode.** One wide sink (340/1) with no cascode stays
+saturated at the bottom of range B, but its 100 fF of Cgd then lies between
+fe and its filtered gate line. A 300 mV step left 3.4 mV at fe 40 ns later
+and ``frontend_step`` gave 3.7 mV at ss_cold against the 1 mV row. The sink
+keeps its cascode, although the cascode nears the edge of saturation at the
+bottom of range B (Vds 0.16 V against a Vdsat of 0.17 V at ss and 85 C).
+A wider sink and cascode (680/1 and 240/0.5) kept both saturated but lost
+15 % of bandwidth and made ``frontend_linearity`` worse (15.3 codes at
+ff_hot).
+
+**Bandwidth after drawing.** With the buffer extracted, ``frontend_ac`` fell
+from 551 to 453 MHz at ss_cold and 85 C. A deck with the extracted loads
+showed the PMOS follower's own pole near 700 MHz, from its gm of 1.2 mS (at
+0.54 V of overdrive) against about 100 fF on pfollow. The follower was
+widened to 108 um and its current raised to 500 uA, which gave bw_a of
+505 MHz extracted at ss_cold and 85 C. At the bottom of range B the NMOS
+follower's pole, loaded by the hold capacitor through the switch's lowest
+Ron, still holds bw_b near 443 MHz. A wider follower (200 um) or a lower
+overdrive of the PMOS follower (90 um) each moved bw_b by less than 20 MHz in
+the same deck, and removing the drain's decoupling capacitor lowered it.
+
+2.2 Track-and-hold
+------------------
+
+**Pedestal across range B.** ``frontend_linearity`` gives 4 to 10 codes of
+end-point-fit bow in range B at every corner (10.1 codes at ff_hot and 85 C
+extracted), against 1 code. Most of it is a pedestal that rises by 7 to
+14 mV at the bottom of range B. With fe driven from 50 ohm the track-and-hold
+alone bows range B by 2.2 codes at ff_hot, so both the dummy's charge split
+and the buffer's output impedance at the hold edge take part. Tried, each in
+a run at ff_hot: a dummy driven one inversion later than the switch (the
+pedestal rose to 190 mV at the bottom, 21 codes), switch and dummy bodies
+tied to their own sources (19.6 codes), and the sink changes above. The
+drawn block also showed that the pedestal moves by about 4.5 mV for each fF
+on the dummy's delayed drive (pass_out), so the cancellation rests on edge
+timing that the layout shifts.
+
+2.3 Comparator
+--------------
+
+**Trip shift after a held step.** With ref driven through the DAC's load
+resistor and 400 fF, the preamplifier's common source kicks ref by about
+18 mV on a 300 mV held step, and ref recovers with a time constant near
+4.5 ns at ss_cold. At a comparison 15 ns after the strobe 0.64 mV remained,
+and the 40 kOhm filter on the tail's gate line added a slower part (1.9 mV
+trip shift at ss_cold). The filter resistor is now short and the comparison
+waits 25 ns, where ref is within 0.15 mV on the schematic. The trip shift
+is still 1 to 2.6 mV at ss_cold with the drawn comparator.
+
+2.4 DAC
+-------
+
+**Cascode diode's body.** The diode cascode that sets the cells' cascode
+gate had its well on vdd while every cell cascode has its well on its
+source, so bias_cascode sat at 1.41 V at ss_cold and the cells' cascodes
+left saturation above ref of about 2.5 V. The diode cascode's well is now on
+its source.
+
+**Settling of ref after large steps.** ``dac_settle`` first gave 10 to
+17 LSB at ss_cold, 49 ns after a step from code 0 to 1023 or back. The wide
+sink cascode's gate line held 200 fF and took the cascode's Cgd kick. With
+3.6 pF on that line the error fell to 3.0 LSB, and with a short resistor on
+the cells' cascode gate line to 1.5 LSB at ss_cold, 1.7 at tt and 2.5 at
+ff_hot. Larger capacitors on the source gate line, a short resistor on it,
+and a lower sink cascode gate each made it worse. The row is still missed.

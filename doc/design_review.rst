@@ -5,8 +5,10 @@ geode-probe design review findings
 1. Findings
 ===========
 
-The findings below come from the design review of the channel's plan and from
-a second set of cases raised against the plan and the specification. The table
+The findings below come from the design review of the channel's plan, from
+a second set of cases raised against the plan and the specification (R rows),
+from the review of the plan's revision after the first cut (V rows) and from
+the first cut's own figures at every corner (F rows). The table
 keeps every finding with its severity, the fix taken and the test or run that
 covers it in this project. A cover marked *not built yet* belongs to a part
 that still stands in ``signoff/pending``.
@@ -150,3 +152,68 @@ that still stands in ``signoff/pending``.
        points outward, and the point ends there.
      - ``tb/geode_search_tb.sv`` level at code 973 from 512 on rung 64, with
        clip clear, and levels above and below the window with clip set.
+   * - V1
+     - A cascoded NMOS follower sink cannot keep 100 mV to spare at fe of 0.28 to 0.4 V, and raising the shift lifts range A past the switch's and the preamplifier's headroom.
+     - serious
+     - A single wide sink was built and measured. It stays saturated but couples a 300 mV step into its filtered gate line (3.7 mV step error), so the cascode was kept and the follower's drain lowered instead (see the design notes).
+     - ``frontend_linearity`` and ``frontend_ac`` at every corner and both temperatures, ``channel_dc_b``. ``frontend_linearity`` still misses in range B, listed in ``signoff/pending``.
+   * - V2
+     - The sink's gate-line filter cannot both hold the DAC noise term and settle with ref.
+     - major
+     - The wide sink cascode's gate line holds 3.6 pF, the cells' cascode gate line has a short resistor, and only the source and sink gate lines are filtered.
+     - ``dac_settle`` at every corner, still missed (1.5 to 2.5 LSB against 0.25), listed in ``signoff/pending``.
+   * - V3
+     - A narrow sink cascode starves at the window's bottom (ref near 0.2 V).
+     - serious
+     - The sink cascode stays wide (8 x 50/1) with a stiff gate line.
+     - ``dac_linearity`` range B, ``dac_settle``, ``channel_dc_b``.
+   * - V4
+     - Readers that refuse negative values refuse range B, whose low calibration level is -0.10 V.
+     - major
+     - A negative value is refused only where a count, a code or a time must stand.
+     - Measurement tests with a negative level and offset that pass and a negative decision count that is refused.
+   * - V5
+     - A trip curve at tt alone cannot feed the model at other corners, and three levels show no bow.
+     - minor
+     - ``comp_offset`` takes the trip at the ends and 1/4, 1/2 and 3/4 of each range at every corner, with 20 mismatch samples at tt.
+     - Project rows ``comp_bow`` (every corner) and ``comp_bow_mismatch`` (20 samples), and the stretch row ``comp_offset``.
+   * - V6
+     - The transistor sine record is capped by CPU time near 16 points.
+     - minor
+     - The record holds 16 points, sized from its CPU seconds a trigger.
+     - ``channel_sine`` prints ``cpu_s_per_trigger``.
+   * - F1
+     - dc_b reached 11 codes at ff_hot. The pedestal bowed range B by up to 9 codes and the buffer's DC transfer by 2.6, both from the sink cascode leaving saturation.
+     - serious
+     - Follower drain 1.2 V below vdd (impact ionization), wider PMOS follower. The pedestal's bow at the bottom of range B is not fixed.
+     - ``frontend_linearity`` and ``dc_b``, both listed in ``signoff/pending``.
+   * - F2
+     - dc_a reached 4.5 codes at ss_cold from ref's history after large code steps.
+     - serious
+     - Wider decoupling of the sink cascode's gate, short resistor on the cells' cascode line, trigger period of 80 ns.
+     - ``dac_settle`` and ``channel_dc_a``.
+   * - F3
+     - The trip shift after a held step is nine times larger with the DAC's output capacitance on ref.
+     - serious
+     - ``comp_decision`` drives ref through the DAC's load resistor and a 400 fF MIM. The comparison waits t_compare = 25 ns, which every bench and the co-simulation wrapper take from one line.
+     - ``preamp_recovery`` at every corner and both temperatures, still missed with the drawn comparator, listed in ``signoff/pending``.
+   * - F4
+     - The DAC's diode cascode had its well on vdd while each cell cascode's well is on its source, so bias_cascode sat 0.4 V low at ss_cold.
+     - major
+     - The diode cascode's well is on its source.
+     - ``dac_window`` window edges at every corner, ``dac_linearity``.
+   * - F5
+     - The pedestal spread over range B and corners is 43 mV against 20 mV in the window budget.
+     - major
+     - Not fixed. vofs is re-set from the held range ends at tt.
+     - ``frontend_linearity`` prints the pedestal range, ``channel_dc_a`` and ``channel_dc_b`` clip flags.
+   * - F6
+     - Thin margins before drawing: bw_b 527 MHz, step error 0.90 mV, DNL 0.97 LSB, power 5.31 mW.
+     - major
+     - Drawn blocks are simulated extracted in every row that holds them. The step error fell to 0.31 mV with the follower drain drop.
+     - ``frontend_ac``, ``frontend_step``, ``dac_linearity`` and ``channel_sine`` in every CI run. bw_b is missed extracted and listed.
+   * - F7
+     - The buffer's comment gave its gate-line corner as 800 Hz. 46 kOhm with 4 pF is near 0.9 MHz.
+     - minor
+     - Comment corrected.
+     - Read in ``circuits/geode_buffer.sp``.
