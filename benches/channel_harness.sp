@@ -1,8 +1,6 @@
 * ==============================================================================
 * channel_harness.sp -- supplies, bench current and controller around the channel
 * ==============================================================================
-* Included by the whole-channel decks, which give the probe source, the model
-* line of the controller (search) and the analysis.
 
 * KLU is 26 % faster on these transients, and no noise analysis runs here
 .options klu

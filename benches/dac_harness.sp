@@ -1,8 +1,6 @@
 * ==============================================================================
 * dac_harness.sp -- supplies, bench current and load around the DAC
 * ==============================================================================
-* Included by the DAC decks, which drive the code lines lt0..lt30 and lb0..lb4
-* and give the analysis.
 
 .include $ROOT/benches/bench_common.sp
 .csparam centre_b = {vofs_b}

@@ -86,7 +86,6 @@ let bw_a_mhz = vecmin(bandwidth[0,2])
 let bw_b_mhz = vecmin(bandwidth[3,5])
 echo "bw_a_mhz = $&bw_a_mhz"
 echo "bw_b_mhz = $&bw_b_mhz"
-let names = 0
 let k = 0
 foreach name a1 a2 a3 b1 b2 b3
   let value = shift[k]
