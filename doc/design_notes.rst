@@ -242,3 +242,88 @@ sink cascode's gate line held 200 fF and took the cascode's Cgd kick. With
 the cells' cascode gate line to 1.5 LSB at ss_cold, 1.7 at tt and 2.5 at
 ff_hot. Larger capacitors on the source gate line, a short resistor on it,
 and a lower sink cascode gate each made it worse. The row is still missed.
+
+3. Crossed corners
+==================
+
+The block benches were run once at crossed corners, outside CI, with
+``make crossed`` (``signoff run signoff/crossed/crossed_corners.toml`` on
+2026-12-20, drawn blocks extracted, 809 s). The locked corners of
+``signoff/geode.limits.toml`` are unchanged. The table below lists every
+figure of that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - ss, 4.5 V, 85 C
+     - ff, 4.5 V, 85 C
+     - ff, 5.5 V, -40 C
+     - ss, low res and cap, -40 C
+     - ff, high res and cap, 85 C
+   * - bw_a (at least 500 MHz)
+     - 505.4
+     - 610.7
+     - 936.0
+     - 800.6
+     - 575.2
+   * - bw_b (at least 500 MHz)
+     - **442.5**
+     - 502.9
+     - 822.0
+     - 811.6
+     - **445.3**
+   * - step_settle (at most 1 mV)
+     - 0.14
+     - 0.46
+     - 0.25
+     - 0.34
+     - 0.15
+   * - frontend_linearity (at most 1 code)
+     - **6.92**
+     - **8.81**
+     - **7.30**
+     - **5.64**
+     - **12.88**
+   * - decision (at most 3 ns)
+     - 1.95
+     - 1.68
+     - 1.18
+     - 1.56
+     - 1.54
+   * - preamp_recovery (at most 0.2 mV)
+     - **1.85**
+     - **0.75**
+     - **0.40**
+     - **0.32**
+     - **0.61**
+   * - comp_bow (at most 0.3 code)
+     - **1.42**
+     - 0.05
+     - 0.07
+     - 0.03
+     - 0.02
+   * - dac_settle (at most 0.25 LSB)
+     - **4.31**
+     - **2.60**
+     - **3.12**
+     - **2.64**
+     - **3.37**
+   * - DAC span, range A and B (V)
+     - 0.893, 0.890
+     - 0.895, 0.893
+     - 0.903, 0.903
+     - 0.899, 0.898
+     - 0.897, 0.896
+
+Every block kept working at every crossed corner: no run failed, and every
+trip was bracketed. The misses in bold are the rows that also miss at the
+locked corners, with one new case. The comparator's trip at ss, 4.5 V and
+85 C jumps by 1.5 mV at the top of range B's held levels (1.08 V), which
+bows range B by 1.42 codes. That case is kept by running ``comp_bow`` at
+-40 C and 85 C at every locked corner, where ss_cold at 85 C is the same
+crossing, and it stands in ``signoff/pending``. Slow transistors at 85 C
+and fast transistors with high-resistance poly give the lowest bandwidth in
+range B (442.5 and 445.3 MHz), both below the 500 MHz row and both from the
+NMOS follower's pole at the bottom of range B.
+
