@@ -22,15 +22,24 @@ strobe (vdd) ─► T/H     clk (vdd) ─► COMP     sclk (vccd) ─► SEARCH 
 ibias ─► BIAS ─► buffer, comparator, DAC
 ```
 
-| Block | File | Contents |
-|---|---|---|
-| geode_bias | `circuits/geode_bias.sp` | NMOS mirrors from the bench current, filtered gate line |
-| geode_buffer | `circuits/geode_buffer.sp` | PMOS then NMOS follower, cascoded bias currents |
-| geode_th | `circuits/geode_th.sp` | NMOS switch, half-size anti-phase dummy, MIM hold capacitor |
-| geode_comp | `circuits/geode_comp.sp` | PMOS-input preamplifier, StrongARM latch, NOR latch, level-down inverter |
-| geode_dac | `circuits/geode_dac.sp` | 36 level shifters, 31 unary and 5 binary cells, half-scale sink, res_high_po load |
-| geode_channel | `circuits/geode_channel.sp` | the five blocks joined, with wire loads |
-| geode_search | `rtl/geode_search.sv` | neighbour multi-step search and code decode |
+| Block | Schematic | Drawing | Contents |
+|---|---|---|---|
+| geode_bias | `circuits/geode_bias.sp` | | NMOS mirrors from the bench current, filtered gate line |
+| geode_buffer | `circuits/geode_buffer.sp` | `layout/geode_buffer.tcl` | PMOS then NMOS follower, cascoded bias currents, NMOS follower in deep n-well |
+| geode_th | `circuits/geode_th.sp` | `layout/geode_th.tcl` | NMOS switch, half-size anti-phase dummy, MIM hold capacitor |
+| geode_comp | `circuits/geode_comp.sp` | `layout/geode_comp.tcl` | PMOS-input preamplifier, StrongARM latch, NOR latch, level-down inverter |
+| geode_dac | `circuits/geode_dac.sp` | | 36 level shifters, 31 unary and 5 binary cells, half-scale sink, res_high_po load |
+| geode_channel | `circuits/geode_channel.sp` | | the five blocks joined, with wire loads between them |
+| geode_search | `rtl/geode_search.sv` | | neighbour multi-step search and code decode |
+
+The buffer, track-and-hold and comparator are drawn by one Magic Tcl script
+each, from the PDK's device generators, and every row that holds them
+simulates their extracted netlists (capacitance only). Each drawn block also
+has its own configuration (`signoff/geode_buffer.toml`, `geode_th.toml`,
+`geode_comp.toml`) with DRC, LVS and one row on the block alone. The
+comparison is made 25 ns after the strobe, in an 80 ns trigger, a value
+that every bench and the co-simulation wrapper take from
+`benches/bench_common.sp`.
 
 ## 2 Results
 
@@ -70,20 +79,23 @@ and 6.8 minutes in a lone `signoff sim` run at tt).
 ## 3 Set-up and use
 
 The machine needs ngspice 45 with its Icarus shim (`d_cosim`), Icarus Verilog,
-Yosys, the SKY130 PDK under `$PDK_ROOT` and the `signoff` command. Python
-packages are installed by the commands below.
+Yosys, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and the
+`signoff` command. Python packages are installed by the commands below.
 
 ```
 python3 -m pip install pytest numpy && make capture   # captures the bench sine at typical
 bash .ci/run                                           # builds everything and passes the tests
+make crossed                                           # block benches at crossed corners, outside CI
 ```
 
-`make capture` builds the controller for co-simulation and runs the whole
-channel on transistors at tt, printing the SNDR, the largest fit error, the
-power and the CPU seconds a trigger. `.ci/run` installs what it uses, builds
-everything, runs the controller's search cases, the measurement tests and
-`signoff run` on every configuration in `signoff/`, and prints
-`signoff/pending`.
+`make capture` builds the controller for co-simulation and the drawn blocks,
+and runs the whole channel at tt, printing the SNDR, the largest fit error,
+the power and the CPU seconds a trigger. `.ci/run` installs what it uses,
+builds everything, runs the controller's search cases, the measurement tests
+and `signoff run` on every configuration in `signoff/`, and prints
+`signoff/pending` and the time of the whole run. `make crossed` runs the
+block benches at the crossed corners of `signoff/crossed/crossed_corners.toml`,
+whose results are kept in `doc/design_notes.rst`.
 
 ## 4 Sign-off
 
