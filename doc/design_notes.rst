@@ -241,7 +241,11 @@ sink cascode's gate line held 200 fF and took the cascode's Cgd kick. With
 3.6 pF on that line the error fell to 3.0 LSB, and with a short resistor on
 the cells' cascode gate line to 1.5 LSB at ss_cold, 1.7 at tt and 2.5 at
 ff_hot. Larger capacitors on the source gate line, a short resistor on it,
-and a lower sink cascode gate each made it worse. The row is still missed.
+and a lower sink cascode gate each made it worse. Runs at ss_cold with one
+bias line at a time replaced by an ideal copy of its diode, as a diagnosis
+only, gave 1.25 LSB with an ideal sink gate and 2.2 LSB with an ideal sink
+cascode gate, so several lines each leave about 1 LSB and no single line
+closes the row. It is still missed.
 
 3. Crossed corners
 ==================
