@@ -224,7 +224,17 @@ resistor and 400 fF, the preamplifier's common source kicks ref by about
 and the 40 kOhm filter on the tail's gate line added a slower part (1.9 mV
 trip shift at ss_cold). The filter resistor is now short and the comparison
 waits 25 ns, where ref is within 0.15 mV on the schematic. The trip shift
-is still 1 to 2.6 mV at ss_cold with the drawn comparator.
+is still 0.4 to 1.8 mV at ss_cold with the drawn comparator.
+
+**The trip-shift figure depends on the time step.** At ss_cold and 85 C,
+on the schematic comparator, the same deck gave 0.03 mV for a -0.3 V step
+at a common mode of 1.2 V with a 20 ps step cap and 2.23 mV with a 5 ps
+cap, while the nodes of the preamplifier and ref, read at the comparison,
+differ from the static case by no more than their 0.07 mV of residue. A
+reset of the StrongARM's floating tail during reset moved the worst case
+from 1.18 to 0.75 mV in one run, which is within that spread, so it was not
+kept. The row stays listed until the bench resolves the trip well below
+0.2 mV.
 
 2.4 DAC
 -------
