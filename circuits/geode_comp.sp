@@ -59,6 +59,12 @@ XMCLKN clk_bar clk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 XMSWITCH latch_tail clk_bar vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 + ad=2.4 as=2.4 pd=9.2 ps=9.2
 
+* The tail is pulled to vss while clk is low. Left floating in reset, it
+* settled wherever leakage or the operating point put it, and the trip moved
+* by up to 1 mV from one comparison to the next.
+XMTAILRESET latch_tail clk_bar vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
++ ad=0.6 as=0.6 pd=3.2 ps=3.2
+
 * input pair
 XMINHELD node_held pre_held latch_tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5
 + ad=2.4 as=2.4 pd=9.2 ps=9.2

@@ -21,6 +21,7 @@ array set size {
     clock_p    {w 4    l 0.5  nf 1}
     clock_n    {w 2    l 0.5  nf 1}
     switch     {w 4    l 0.5  nf 2}
+    tail_reset {w 1    l 0.5  nf 1}
     latch_pair {w 8    l 0.5  nf 4}
     cross_p    {w 2    l 0.5  nf 1}
     cross_n    {w 1    l 0.5  nf 1}
@@ -359,10 +360,15 @@ place loads sky130_fd_pr__res_high_po_1p41 0 0 \
 set geometry(loads,ring) 0.265
 hang loads [expr {[lowest {casc_held casc_ref}] - $row_gap}]
 
+# latch tail reset on the axis, its ring tied up to the load ring
+lassign [sized tail_reset] w l nf
+mos tail_reset nfet 0 0 $w $l $nf 1
+hang tail_reset [expr {[lowest loads] - 1.0}]
+
 # latch tail switch
 lassign [sized switch] w l nf
 mos switch pfet 0 0 $w $l $nf
-hang switch [expr {[lowest loads] - $row_gap}]
+hang switch [expr {[lowest tail_reset] - $row_gap}]
 
 # latch input pair, interdigitated, a dummy finger at each end
 lassign [sized latch_pair] w l nf
@@ -661,6 +667,17 @@ ring_via switch left $y_switch_vdd
 hwire m2 $y_switch_vdd $x_vdd [ring switch left]
 via2 $x_vdd $y_switch_vdd
 
+# Tail reset: source across to the ring, since the bottom gate contact sits
+# below it. The drain strap spans the input pair's tail strap, and the gate
+# drops onto the switch's clk_bar line.
+set y_tail_reset [diff_middle tail_reset]
+hwire m1 $y_tail_reset [ring tail_reset left] [col tail_reset 0]
+strap tail_reset {1} $y_tail_reset $x_latch_tail [expr {-$x_latch_tail}]
+set y_tail_reset_gate [pad_y tail_reset bottom]
+via1 [finger tail_reset 0] $y_tail_reset_gate
+vwire m2 [finger tail_reset 0] $y_switch_gate $y_tail_reset_gate
+vwire locali 0 [ring tail_reset top] [ring loads bottom] 0.3
+
 # input pair, bulk on vdd
 set roles [pair_roles latch_pair]
 set y_node_held [expr {[diff_top latch_pair] - 0.4}]
@@ -672,7 +689,7 @@ strap latch_pair [dict get $roles a_drain] $y_node_held $x_node_held [col latch_
 strap latch_pair [dict get $roles b_drain] $y_node_ref $x_node_ref [col latch_pair 2]
 pair_gates latch_pair $roles $x_pre_held $x_pre_ref
 pair_dummies_local latch_pair
-lane $x_latch_tail $y_switch $y_latch_tail
+lane $x_latch_tail $y_tail_reset $y_switch $y_latch_tail
 lane $x_pre_held $y_drain(held) $y_load_top [pad_y latch_pair top]
 lane $x_pre_ref $y_drain(ref) $y_load_top [pad_y latch_pair bottom]
 
