@@ -1,6 +1,6 @@
 channel_dc_a -- whole channel, five DC levels in range A
 * ==============================================================================
-* channel_dc_a.sp -- range ends, then 1/4, 1/2 and 3/4 of range A
+* channel_dc_a.sp -- five DC levels across range A
 * ==============================================================================
 
 .include $ROOT/benches/bench_common.sp

@@ -1,6 +1,6 @@
 channel_dc_b -- whole channel, five DC levels in range B
 * ==============================================================================
-* channel_dc_b.sp -- range ends, then 1/4, 1/2 and 3/4 of range B
+* channel_dc_b.sp -- five DC levels across range B
 * ==============================================================================
 
 .include $ROOT/benches/bench_common.sp

@@ -67,40 +67,40 @@ CWSTEER steer vss 1f
 * Current cells
 * ------------------------------------------------------------------------------
 
-* A unary source is one 16/8 um device. Narrower devices carry up to 1.5
+* A unary source is one 32/16 um device. Narrower devices carry up to 1.5
 * times more current for their width, and a series stack up to 12 % less than
 * its length gives, so the binary widths below were set in a DC sweep at tt.
 
-* 32 units, its 128 um2 of source sets the match of the unary steps
+* 32 units, its 512 um2 of source sets the match of the unary steps
 .subckt geode_dac_unary on off ref dump bias_source bias_cascode vdd vss
-XMSOURCE tail bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8
-+ ad=4.8 as=4.8 pd=20.6 ps=20.6
+XMSOURCE tail bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=16
++ ad=9.6 as=9.6 pd=36.6 ps=36.6
 XSTEER tail on off ref dump bias_cascode vdd vss geode_dac_steer width=16 length=2
 .ends geode_dac_unary
 
 * 16 units, one device near half the unary width
 .subckt geode_dac_binary16 on off ref dump bias_source bias_cascode vdd vss
-XMSOURCE tail bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=7.94 l=8
-+ ad=2.4 as=2.4 pd=12.6 ps=12.6
+XMSOURCE tail bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=15.94 l=16
++ ad=4.8 as=4.8 pd=20.6 ps=20.6
 XSTEER tail on off ref dump bias_cascode vdd vss geode_dac_steer width=8 length=2
 .ends geode_dac_binary16
 
 * 8 units, one device near a quarter of the unary width
 .subckt geode_dac_binary8 on off ref dump bias_source bias_cascode vdd vss
-XMSOURCE tail bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.78 l=8
-+ ad=1.2 as=1.2 pd=8.6 ps=8.6
+XMSOURCE tail bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=7.90 l=16
++ ad=2.4 as=2.4 pd=12.6 ps=12.6
 XSTEER tail on off ref dump bias_cascode vdd vss geode_dac_steer width=4 length=2
 .ends geode_dac_binary8
 
 * 4 units, one long device
 .subckt geode_dac_binary4 on off ref dump bias_source bias_cascode vdd vss
-XMSOURCE tail bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.82 l=16
+XMSOURCE tail bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.77 l=16
 + ad=1.2 as=1.2 pd=8.6 ps=8.6
 XSTEER tail on off ref dump bias_cascode vdd vss geode_dac_steer width=4 length=4
 .ends geode_dac_binary4
 
 * 2 units, two long devices in series
-.subckt geode_dac_binary2 on off ref dump bias_source bias_cascode vdd vss w=4.12
+.subckt geode_dac_binary2 on off ref dump bias_source bias_cascode vdd vss w=4.07
 XMSOURCE0 stack1 bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={w} l=16
 + ad=1.2 as=1.2 pd=8.6 ps=8.6
 XMSOURCE1 tail bias_source stack1 vdd sky130_fd_pr__pfet_g5v0d10v5 w={w} l=16
@@ -109,7 +109,7 @@ XSTEER tail on off ref dump bias_cascode vdd vss geode_dac_steer width=4 length=
 .ends geode_dac_binary2
 
 * 1 unit, four long devices in series
-.subckt geode_dac_binary1 on off ref dump bias_source bias_cascode vdd vss w=4.35
+.subckt geode_dac_binary1 on off ref dump bias_source bias_cascode vdd vss w=4.29
 XMSOURCE0 stack1 bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={w} l=16
 + ad=1.2 as=1.2 pd=8.6 ps=8.6
 XMSOURCE1 stack2 bias_source stack1 vdd sky130_fd_pr__pfet_g5v0d10v5 w={w} l=16
@@ -137,8 +137,8 @@ XSTEER tail on off ref dump bias_cascode vdd vss geode_dac_steer width=4 length=
 * is on its source as in every cell, because on vdd its body effect held
 * bias_cascode at 1.41 V at ss_cold and the cells' cascodes left saturation
 * above ref of about 2.5 V.
-XMDSOURCE source_diode source_diode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 m=3
-+ ad=4.8 as=4.8 pd=20.6 ps=20.6
+XMDSOURCE source_diode source_diode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=16 m=3
++ ad=9.6 as=9.6 pd=36.6 ps=36.6
 XMDCASCODE ib_dac ib_dac source_diode source_diode sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2
 + ad=14.4 as=14.4 pd=97 ps=97
 
@@ -159,8 +159,8 @@ XCCASCODE bias_cascode vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * 256 units into an NMOS diode, mirrored 1:2, so the sink is 512 units. The
 * gate line has no series filter, because a filtered line held each kick for
 * over 100 ns and left 0.4 LSB at 40 ns.
-XMFEEDSOURCE feed_tail bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 m=8
-+ ad=4.8 as=4.8 pd=20.6 ps=20.6
+XMFEEDSOURCE feed_tail bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=16 m=8
++ ad=9.6 as=9.6 pd=36.6 ps=36.6
 XMFEEDCASCODE sink_gate bias_cascode feed_tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=128 l=2
 + ad=38.4 as=38.4 pd=257 ps=257
 
@@ -180,8 +180,8 @@ XMSINKCASCODE ref cascode_gate sink_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=50 
 
 * cascode gate, one Vgs at the cascodes' current density above 0.15 V, which
 * is 64 units across poly, so it holds over corners as the span does
-XMCASFEEDSOURCE cascode_feed bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 m=2
-+ ad=4.8 as=4.8 pd=20.6 ps=20.6
+XMCASFEEDSOURCE cascode_feed bias_source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=16 m=2
++ ad=9.6 as=9.6 pd=36.6 ps=36.6
 XMCASFEEDCASCODE cascode_gate bias_cascode cascode_feed vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2
 + ad=9.6 as=9.6 pd=65 ps=65
 XMCASDIODE cascode_gate cascode_gate cascode_foot vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1
