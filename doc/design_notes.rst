@@ -230,11 +230,18 @@ is still 0.4 to 1.8 mV at ss_cold with the drawn comparator.
 on the schematic comparator, the same deck gave 0.03 mV for a -0.3 V step
 at a common mode of 1.2 V with a 20 ps step cap and 2.23 mV with a 5 ps
 cap, while the nodes of the preamplifier and ref, read at the comparison,
-differ from the static case by no more than their 0.07 mV of residue. A
-reset of the StrongARM's floating tail during reset moved the worst case
-from 1.18 to 0.75 mV in one run, which is within that spread, so it was not
-kept. The row stays listed until the bench resolves the trip well below
-0.2 mV.
+differ from the static case by no more than their 0.07 mV of residue.
+
+**Floating StrongARM tail.** While clk is low the latch's tail node is cut
+off from vdd and from the reset nodes, so its voltage came from the
+operating point of each run, and in a channel it would come from the
+previous comparisons. Trips of the same comparator differed by about 1 mV
+from run to run, in ``comp_offset`` mismatch samples as well as in the
+stepped runs of ``comp_decision``. A w = 1 um NMOS now pulls the tail to vss
+while clk is low. With the drawn comparator the trip shift fell to 0.06 to
+0.15 mV at tt, ff_hot and ss_cold at -40 C, and the decision time rose by
+less than 0.1 ns. At ss_cold and 85 C a -0.3 V step still moves the trip by
+1.5 to 1.6 mV, which stays listed.
 
 2.4 DAC
 -------
@@ -244,6 +251,14 @@ gate had its well on vdd while every cell cascode has its well on its
 source, so bias_cascode sat at 1.41 V at ss_cold and the cells' cascodes
 left saturation above ref of about 2.5 V. The diode cascode's well is now on
 its source.
+
+**DNL after the bias changes.** The first CI run after the cascode-line
+changes gave dnl_a of 1.12 LSB in mismatch sample 4 (0.97 LSB before), so
+the row was lost. The unary sources, the 16 and 8-unit sources and every
+mirror device of the same unit went from 16/8 to 32/16 um (four times the
+area), the binary widths were retrimmed in DC runs at tt to within 0.1 %,
+and the 20 samples then gave dnl_a of 0.67 LSB, dnl_b of 0.44 LSB and
+inl_b of 1.57 LSB.
 
 **Settling of ref after large steps.** ``dac_settle`` first gave 10 to
 17 LSB at ss_cold, 49 ns after a step from code 0 to 1023 or back. The wide

@@ -43,38 +43,50 @@ that every bench and the co-simulation wrapper take from
 
 ## 2 Results
 
-The figures below come from one `signoff run signoff/geode.toml` on
-2026-12-19, on the schematics with their estimated wire loads (no block is
-drawn yet). Each is the worst over the three corners of the limits file, and
-over -40 and 85 C where the row names both temperatures. The DAC rows take
-the worst of 20 fixed-seed mismatch samples at tt. Rows that are missed stand
-in `signoff/pending` with the same figures.
+Most figures below come from one `.ci/run` on a clean clone of commit
+b7e9efd on 2026-12-20 (its sign-off of `signoff/geode.toml`, stopped after
+the rows were judged, during the planted-fault runs). The buffer,
+track-and-hold and comparator were drawn and extracted in every row that
+holds them, and the bias and DAC were schematics. Rows marked as a later
+run were changed after that commit, and their figures come from
+`signoff sim signoff/geode.toml BENCH --corner CORNER` runs of the same day:
+the DAC's sources grew fourfold in area (commit 9e05d2e, `dac_linearity` at
+tt, 20 samples) and the comparator's latch tail is reset while clk is low
+(commit fc0d91a, `comp_decision` and `comp_offset` at each corner,
+extracted). Each figure is
+the worst over the three locked corners, and over -40 and 85 C where the row
+names both. Rows that are missed stand in `signoff/pending`.
 
-| Row | Limit | Worst | Where | Met |
-|---|---|---|---|---|
-| Bandwidth into the comparator, range A | at least 500 MHz | 551.5 MHz | ss_cold, 85 C | yes |
-| Bandwidth into the comparator, range B | at least 500 MHz | 526.6 MHz | ss_cold, 85 C | yes |
-| 300 mV step at 2 ns, distance from its final held value | at most 1 mV | 0.90 mV | tt, 85 C | yes |
-| Comparator decision at 1 mV overdrive | at most 3 ns | 1.58 ns | ss_cold, 85 C | yes |
-| Trip shift after a 300 mV step before the strobe (project row) | at most 0.2 mV | 1.66 mV | ss_cold, -40 C | no |
-| DC error after calibration, range A | at most 3 codes | 4.5 codes | ss_cold | no (2.75 at tt) |
-| DC error after calibration, range B | at most 3 codes | 11 codes | ff_hot | no (5.75 at tt) |
-| Offset before calibration, range A (reported) | none | 71.9 to 115.0 mV | | |
-| Offset before calibration, range B (reported) | none | 88.0 to 145.1 mV | | |
-| Sine capture SNDR, 4 MHz, 0.6 Vpp, typical | at least 48 dB | 55.6 dB | tt | yes |
-| Sine capture, largest distance from the fitted sine | at most 4 codes | 0.73 codes | tt | yes |
-| Power from the 5 V supply during capture | at most 6 mW | 5.31 mW | tt | yes |
-| DAC DNL, range A | at most 1 LSB | 0.97 LSB | sample 4 | yes |
-| DAC DNL, range B | at most 1 LSB | 0.88 LSB | sample 18 | yes |
-| DAC INL, range A (stretch) | at most 2 LSB | 1.73 LSB | sample 13 | yes |
-| DAC INL, range B (stretch) | at most 2 LSB | 2.33 LSB | sample 13 | no |
+| Row | Limit | Worst | Where | Netlist | Met |
+|---|---|---|---|---|---|
+| Bandwidth into the comparator, range A | at least 500 MHz | 505.4 MHz | ss_cold, 85 C | extracted | yes |
+| Bandwidth into the comparator, range B | at least 500 MHz | 442.5 MHz | ss_cold, 85 C | extracted | no |
+| 300 mV step at 2 ns, distance from its final held value | at most 1 mV | 0.47 mV | ff_hot, 85 C | extracted | yes |
+| Comparator decision at 1 mV overdrive (later run) | at most 3 ns | 2.01 ns | ss_cold, 85 C | extracted | yes |
+| Trip shift after a 300 mV held step (project row, later run) | at most 0.2 mV | 1.58 mV | ss_cold, 85 C | extracted | no (0.15 mV or less elsewhere) |
+| DC error after calibration, range A | at most 3 codes | 2.25 codes | ss_cold | transistors | yes |
+| DC error after calibration, range B | at most 3 codes | 12 codes | ff_hot | transistors | no (5.25 at tt) |
+| Offset before calibration, range A (reported) | none | 33.1 to 80.6 mV | | transistors | |
+| Offset before calibration, range B (reported) | none | 77.0 to 117.4 mV | | transistors | |
+| Sine capture SNDR, 4 MHz, 0.6 Vpp, 16 points | at least 48 dB | 54.2 dB | tt | transistors | yes |
+| Sine capture, largest distance from the fitted sine | at most 4 codes | 1.17 codes | ff_hot | transistors | yes |
+| Power from the 5 V supply during capture | at most 6 mW | 5.71 mW | tt | transistors | yes |
+| DAC DNL, range A (later run) | at most 1 LSB | 0.67 LSB | sample 11 | schematic | yes |
+| DAC DNL, range B (later run) | at most 1 LSB | 0.44 LSB | sample 8 | schematic | yes |
+| DAC INL, range A (stretch, later run) | at most 2 LSB | 0.96 LSB | sample 8 | schematic | yes |
+| DAC INL, range B (stretch, later run) | at most 2 LSB | 1.57 LSB | sample 11 | schematic | yes |
+| Held against probe, end-point fit (project row) | at most 1 code | 13.3 codes | ff_hot, 85 C | extracted | no (range A 0.7 or less) |
+| ref settled at the next strobe (project row) | at most 0.25 LSB | 2.49 LSB | ff_hot | schematic | no |
+| Comparator trip bow across a range (project row) | at most 0.3 code | 1.42 codes | ss_cold, 85 C | extracted | no (0.14 or less elsewhere) |
 
-The model, the logic bench, the reset test and the flow are not built yet,
-so their rows are not measured. The whole-channel records were sized from
-their CPU seconds a trigger, which the same run printed: 4.2 to 5.1 s in the
-DC records (about 70 triggers, under 6 minutes) and 6.0 s in the eight-point sine
-record (80 triggers, 8 minutes with eight runs sharing the machine; 5.1 s
-and 6.8 minutes in a lone `signoff sim` run at tt).
+The drawn blocks each pass their own configuration: DRC has no error, LVS
+matches, and their own rows give a track-and-hold bandwidth of at least
+2185 MHz, a comparator decision of at most 1.84 ns, and a buffer bandwidth
+into 150 fF of 574 MHz at ff_hot, which misses the buffer's 600 MHz share
+and is listed. The model, the logic bench, the reset test and the flow are
+not built yet, so their rows are not measured. A whole-channel trigger took
+4.9 to 5.2 CPU seconds in the DC records and 6.0 to 6.3 in the sine record
+in that run, with eight runs sharing the machine.
 
 ## 3 Set-up and use
 
