@@ -78,6 +78,8 @@ let steps[1]    = -0.3
 * ------------------------------------------------------------------------------
 
 * trip_fe is the bisected fe level, trip_held the held voltage at clk
+* A decision still unresolved when dout is read ends a search once its window
+* is under 0.5 mV. A wider window with an unresolved decision fails the run.
 let common_modes = vector(3)
 let common_modes[0] = 0.3
 let common_modes[1] = 1.2
@@ -118,7 +120,11 @@ while m < 3
         let held_low = held_read
         let seen_low = 1
       else
-        let invalid = 1
+        if high - low < 0.5e-3
+          let k = passes
+        else
+          let invalid = 1
+        end
       end
     end
     let k = k + 1
@@ -222,7 +228,11 @@ while m < 3
           let held_low = held_read
           let seen_low = 1
         else
-          let invalid = 1
+          if high - low < 0.5e-3
+            let k = passes
+          else
+            let invalid = 1
+          end
         end
       end
       let k = k + 1

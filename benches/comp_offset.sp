@@ -41,7 +41,7 @@ let seen_low  = 0
 let seen_high = 0
 let k         = 0
 let m         = 0
-let passes    = 13
+let passes    = 14
 
 * held levels at the ends and 1/4, 1/2, 3/4 of each range, about each centre
 let m = 0
@@ -56,11 +56,16 @@ let m = 0
 * Trip by bisection of fe, read as held at the comparison
 * ------------------------------------------------------------------------------
 
+* The fe window is wide because the pedestal reaches 190 mV at the bottom of
+* range B at ff_hot and -40 C. A decision still unresolved when dout is read
+* ends the search once the window is under 0.5 mV, since the trip then lies
+* inside it. A wider window with an unresolved decision fails the run.
+
 while m < 10
   let common = reference[m]
   alterparam ref_level = $&common
-  let low  = common - 0.15
-  let high = common + 0.15
+  let low  = common - 0.3
+  let high = common + 0.3
   let held_low  = 0
   let held_high = 0
   let seen_low  = 0
@@ -84,7 +89,11 @@ while m < 10
         let held_low = held_read
         let seen_low = 1
       else
-        let bracketed = 0
+        if high - low < 0.5e-3
+          let k = passes
+        else
+          let bracketed = 0
+        end
       end
     end
     let k = k + 1
