@@ -77,7 +77,9 @@ names both. Rows that are missed stand in `signoff/pending`.
 | DAC INL, range B (stretch, later run) | at most 2 LSB | 1.57 LSB | sample 11 | schematic | yes |
 | Held against probe, end-point fit (project row) | at most 1 code | 13.3 codes | ff_hot, 85 C | extracted | no (range A 0.7 or less) |
 | ref settled at the next strobe (project row) | at most 0.25 LSB | 2.49 LSB | ff_hot | schematic | no |
-| Comparator trip bow across a range (project row) | at most 0.3 code | 1.42 codes | ss_cold, 85 C | extracted | no (0.14 or less elsewhere) |
+| Comparator trip bow across a range (project row, later run) | at most 0.3 code | 0.094 code | tt, -40 C | extracted | yes |
+| Comparator trip bow, 20 mismatch samples (project row, later run) | at most 0.3 code | 1.52 codes | sample 13 | extracted | no |
+| Comparator offset, 20 mismatch samples (printed) | none | 0.48 to 25.2 mV | | extracted | |
 
 The drawn blocks each pass their own configuration: DRC has no error, LVS
 matches, and their own rows give a track-and-hold bandwidth of at least
