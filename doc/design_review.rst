@@ -161,7 +161,7 @@ that still stands in ``signoff/pending``.
      - The sink's gate-line filter cannot both hold the DAC noise term and settle with ref.
      - major
      - The wide sink cascode's gate line holds 3.6 pF, the cells' cascode gate line has a short resistor, and only the source and sink gate lines are filtered.
-     - ``dac_settle`` at every corner, still missed (1.5 to 2.5 LSB against 0.25), listed in ``signoff/pending``.
+     - ``dac_settle`` at every corner, still missed (1.7 to 2.9 LSB against 0.25), listed in ``signoff/pending``.
    * - V3
      - A narrow sink cascode starves at the window's bottom (ref near 0.2 V).
      - serious

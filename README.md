@@ -43,42 +43,35 @@ that every bench and the co-simulation wrapper take from
 
 ## 2 Results
 
-Most figures below come from one `.ci/run` on a clean clone of commit
-b7e9efd on 2026-12-20 (its sign-off of `signoff/geode.toml`, stopped after
-the rows were judged, during the planted-fault runs). The buffer,
-track-and-hold and comparator were drawn and extracted in every row that
-holds them, and the bias and DAC were schematics. Rows marked as a later
-run were changed after that commit, and their figures come from
-`signoff sim signoff/geode.toml BENCH --corner CORNER` runs of the same day:
-the DAC's sources grew fourfold in area (commit 9e05d2e, `dac_linearity` at
-tt, 20 samples) and the comparator's latch tail is reset while clk is low
-(commit fc0d91a, `comp_decision` and `comp_offset` at each corner,
-extracted). Each figure is
-the worst over the three locked corners, and over -40 and 85 C where the row
-names both. Rows that are missed stand in `signoff/pending`.
+The figures below come from the `.ci/run` of commit 0103298 on a clean clone
+on 2026-12-20 (its `signoff run signoff/geode.toml`). The buffer,
+track-and-hold and comparator were simulated from their extracted drawings
+in every row that holds them, and the bias and DAC were schematics. Each
+figure is the worst over the three locked corners, and over -40 and 85 C
+where the row names both. Rows that are missed stand in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Netlist | Met |
 |---|---|---|---|---|---|
 | Bandwidth into the comparator, range A | at least 500 MHz | 505.4 MHz | ss_cold, 85 C | extracted | yes |
 | Bandwidth into the comparator, range B | at least 500 MHz | 442.5 MHz | ss_cold, 85 C | extracted | no |
 | 300 mV step at 2 ns, distance from its final held value | at most 1 mV | 0.47 mV | ff_hot, 85 C | extracted | yes |
-| Comparator decision at 1 mV overdrive (later run) | at most 3 ns | 2.01 ns | ss_cold, 85 C | extracted | yes |
-| Trip shift after a 300 mV held step (project row, later run) | at most 0.2 mV | 1.58 mV | ss_cold, 85 C | extracted | no (0.15 mV or less elsewhere) |
-| DC error after calibration, range A | at most 3 codes | 2.25 codes | ss_cold | transistors | yes |
-| DC error after calibration, range B | at most 3 codes | 12 codes | ff_hot | transistors | no (5.25 at tt) |
-| Offset before calibration, range A (reported) | none | 33.1 to 80.6 mV | | transistors | |
-| Offset before calibration, range B (reported) | none | 77.0 to 117.4 mV | | transistors | |
-| Sine capture SNDR, 4 MHz, 0.6 Vpp, 16 points | at least 48 dB | 54.2 dB | tt | transistors | yes |
-| Sine capture, largest distance from the fitted sine | at most 4 codes | 1.17 codes | ff_hot | transistors | yes |
+| Comparator decision at 1 mV overdrive | at most 3 ns | 2.01 ns | ss_cold, 85 C | extracted | yes |
+| Trip shift after a 300 mV held step (project row) | at most 0.2 mV | 1.58 mV | ss_cold, 85 C | extracted | no (0.15 mV or less elsewhere) |
+| DC error after calibration, range A | at most 3 codes | 1.25 codes | ss_cold | transistors | yes |
+| DC error after calibration, range B | at most 3 codes | 13 codes | ff_hot | transistors | no (7.75 at tt) |
+| Offset before calibration, range A (reported) | none | 36.6 to 83.2 mV | | transistors | |
+| Offset before calibration, range B (reported) | none | 79.6 to 120.9 mV | | transistors | |
+| Sine capture SNDR, 4 MHz, 0.6 Vpp, 16 points | at least 48 dB | 50.4 dB | tt | transistors | yes |
+| Sine capture, largest distance from the fitted sine | at most 4 codes | 1.75 codes | ss_cold | transistors | yes |
 | Power from the 5 V supply during capture | at most 6 mW | 5.71 mW | tt | transistors | yes |
-| DAC DNL, range A (later run) | at most 1 LSB | 0.67 LSB | sample 11 | schematic | yes |
-| DAC DNL, range B (later run) | at most 1 LSB | 0.44 LSB | sample 8 | schematic | yes |
-| DAC INL, range A (stretch, later run) | at most 2 LSB | 0.96 LSB | sample 8 | schematic | yes |
-| DAC INL, range B (stretch, later run) | at most 2 LSB | 1.57 LSB | sample 11 | schematic | yes |
+| DAC DNL, range A | at most 1 LSB | 0.67 LSB | sample 11 | schematic | yes |
+| DAC DNL, range B | at most 1 LSB | 0.44 LSB | sample 8 | schematic | yes |
+| DAC INL, range A (stretch) | at most 2 LSB | 0.96 LSB | sample 8 | schematic | yes |
+| DAC INL, range B (stretch) | at most 2 LSB | 1.57 LSB | sample 11 | schematic | yes |
 | Held against probe, end-point fit (project row) | at most 1 code | 13.3 codes | ff_hot, 85 C | extracted | no (range A 0.7 or less) |
-| ref settled at the next strobe (project row) | at most 0.25 LSB | 2.49 LSB | ff_hot | schematic | no |
-| Comparator trip bow across a range (project row, later run) | at most 0.3 code | 0.094 code | tt, -40 C | extracted | yes |
-| Comparator trip bow, 20 mismatch samples (project row, later run) | at most 0.3 code | 1.52 codes | sample 13 | extracted | no |
+| ref settled at the next strobe (project row) | at most 0.25 LSB | 2.88 LSB | ff_hot | schematic | no |
+| Comparator trip bow across a range (project row) | at most 0.3 code | 0.094 code | tt, -40 C | extracted | yes |
+| Comparator trip bow, 20 mismatch samples (project row) | at most 0.3 code | 1.52 codes | sample 13 | extracted | no |
 | Comparator offset, 20 mismatch samples (printed) | none | 0.48 to 25.2 mV | | extracted | |
 
 The drawn blocks each pass their own configuration: DRC has no error, LVS
@@ -87,7 +80,7 @@ matches, and their own rows give a track-and-hold bandwidth of at least
 into 150 fF of 574 MHz at ff_hot, which misses the buffer's 600 MHz share
 and is listed. The model, the logic bench, the reset test and the flow are
 not built yet, so their rows are not measured. A whole-channel trigger took
-4.9 to 5.2 CPU seconds in the DC records and 6.0 to 6.3 in the sine record
+3.6 to 4.0 CPU seconds in the DC records and 5.1 to 5.5 in the sine record
 in that run, with eight runs sharing the machine.
 
 ## 3 Set-up and use
