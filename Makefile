@@ -15,8 +15,11 @@ LAYOUTS  := $(patsubst layout/%.tcl,$(BUILD)/gds/%.gds,$(wildcard layout/*.tcl))
 # comparison time and trigger period, from the benches' own lines
 COMPARE_NS := $(shell sed -n 's/^\.param *t_compare *= *\([0-9]*\)n.*/\1/p' benches/bench_common.sp)
 TRIGGER_NS := $(shell sed -n 's/^\.param *t_trigger *= *\([0-9]*\)n.*/\1/p' benches/bench_common.sp)
-ifeq ($(COMPARE_NS)$(TRIGGER_NS),)
-$(error benches/bench_common.sp gives no t_compare or t_trigger)
+ifeq ($(COMPARE_NS),)
+$(error benches/bench_common.sp gives no t_compare)
+endif
+ifeq ($(TRIGGER_NS),)
+$(error benches/bench_common.sp gives no t_trigger)
 endif
 
 # record shapes of the co-simulated benches

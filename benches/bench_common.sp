@@ -13,7 +13,6 @@
 .param    t_compare    = 25n
 .param    t_trigger    = 80n
 .csparam compare_time = {t_compare}
-.csparam trigger_time = {t_trigger}
 
 * bench current, 1.2 V across a kit res_high_po, mirrored in
 VBANDGAP bandgap 0 1.2
