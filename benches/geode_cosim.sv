@@ -92,10 +92,19 @@ module geode_cosim (
     // the strobes of later points and the probed waveform keeps its phase.
     initial begin
         longint strobe_at;
-        rst_n = 1'b0;
+        // asserted after time 0, so the reset flops see a falling edge
+        #100 rst_n = 1'b0;
         record_file = $fopen("points.txt", "w");
         $fdisplay(record_file, "# point code clip timeout decisions strobe_ns");
-        #1000 rst_n = 1'b1;
+        #900 rst_n = 1'b1;
+
+        // two sclk pulses ahead of the first trigger clock the reset
+        // synchroniser, so the first comparison is already taken
+        repeat (2) begin
+            #2000 sclk = 1'b1;
+            #2000 sclk = 1'b0;
+        end
+        decisions_in_point = 0;
 
         while (point < POINTS && !error) begin
             strobe_at = longint'(START_PS) + longint'(trigger) * TRIGGER_PS

@@ -34,6 +34,19 @@ module geode_search (
     logic [5:0] ones;
     logic       first_point;
 
+    // reset release
+    // rst_n is asserted asynchronously and released through two flops on
+    // sclk, so no flop leaves reset on an edge that rst_n itself is crossing.
+    logic [1:0] reset_sync;
+    logic       run_n;
+
+    always_ff @(posedge sclk or negedge rst_n) begin
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign run_n = reset_sync[1];
+
     function automatic logic [6:0] step_of(input logic [1:0] index);
         case (index)
             2'd0:    step_of = 7'd64;
@@ -88,8 +101,8 @@ module geode_search (
     // lower code of the bracket
     assign found = (settled && !decision_up) ? code - 10'd1 : code;
 
-    always_ff @(posedge sclk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge sclk or negedge run_n) begin
+        if (!run_n) begin
             code            <= CODE_MID;
             rung            <= 2'd0;
             direction_valid <= 1'b0;
