@@ -27,7 +27,7 @@ DC_SHAPE   := -DPOINTS=5 -DTRIGGER_NS=$(TRIGGER_NS) -DPHASE_STEP_PS=0 -DCAL_POIN
 SINE_SHAPE := -DPOINTS=16 -DTRIGGER_NS=250 -DPHASE_STEP_PS=15625 -DCAL_POINTS=0 -DFIRST_RUNG=0
 TIMING     := -DCOMPARE_NS=$(COMPARE_NS)
 
-.PHONY: all cosim layout tb test signoff check capture crossed clean
+.PHONY: all cosim layout tb test flow signoff check capture crossed clean
 
 all: cosim layout
 
@@ -50,17 +50,20 @@ $(BUILD)/gds/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > $(BUILD)/gds/$*.log 2>&1
 	test -s $@
 
-# search cases on an ideal comparator
-tb: $(BUILD)/tb/geode_search_tb.vvp
-	$(VVP) -n $< | tee $(BUILD)/tb/geode_search_tb.log
-	grep -q ' 0 failed' $(BUILD)/tb/geode_search_tb.log
-
-$(BUILD)/tb/geode_search_tb.vvp: $(RTL) tb/geode_search_tb.sv
-	mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -s geode_search_tb -o $@ $(RTL) tb/geode_search_tb.sv
+# search bench around the model and reset test, both figures must be 0
+tb:
+	mkdir -p $(BUILD)/logic
+	SIGNOFF_DIR=$(BUILD)/logic bash tb/run_logic.sh > $(BUILD)/logic/figures.txt; \
+	status=$$?; cat $(BUILD)/logic/figures.txt; test $$status -eq 0 \
+	    && grep -qx 'failures = 0' $(BUILD)/logic/figures.txt \
+	    && grep -qx 'reset_unknowns = 0' $(BUILD)/logic/figures.txt
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# stock OpenROAD flow of the controller, figures on stdout
+flow:
+	$(PYTHON) flow/run_flow.py
 
 signoff: all
 	signoff run signoff/geode.toml
