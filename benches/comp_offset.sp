@@ -31,6 +31,7 @@ let lsb       = 0.9/1024
 let offset    = vector(10)
 let reference = vector(10)
 let bracketed = 1
+let offset_now = 0
 let common    = 0
 let low       = 0
 let high      = 0
@@ -100,6 +101,8 @@ while m < 10
   end
   let bracketed = bracketed * seen_low * seen_high
   let offset[m] = (held_low + held_high)/2 - common
+  let offset_now = offset[m]
+  echo "trip_point $&common $&offset_now"
   let m = m + 1
 end
 

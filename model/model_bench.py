@@ -1,0 +1,353 @@
+# ==============================================================================
+# model_bench.py -- characterise one corner, run the model and the transistors
+# ==============================================================================
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from geode_probe import RecordError  # noqa: E402
+from geode_probe.channel import sine_figures  # noqa: E402
+from geode_probe.records import read_points  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+CELLS = ("geode_bias", "geode_buffer", "geode_th", "geode_comp", "geode_dac")
+
+# range A: ends and middle, and the bench sine
+LEVEL_LO = 1.40
+LEVEL_HI = 2.10
+LEVEL_MID = 1.75
+SINE_HZ = 4e6
+SINE_AMPLITUDE = 0.3
+SINE_POINTS = 1024
+SINE_TRIGGER_NS = 250.0
+SINE_RUNG = 1
+AVERAGING_MODES = (3, 9)
+SEED = 1
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def bench_param(name):
+    text = (ROOT / "benches/bench_common.sp").read_text()
+    match = re.search(rf"^\.param\s+{name}\s*=\s*([0-9.]+)(n?)", text, re.MULTILINE)
+    if not match:
+        raise BenchError(f"benches/bench_common.sp gives no {name}")
+    return float(match.group(1))
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def expand(path):
+    """Lines of a deck with the project's includes written in place."""
+    include = re.compile(r"^\.include\s+\$ROOT/(\S+)")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = include.match(line)
+        if not match:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+            continue
+        target = ROOT / match.group(1)
+        if target.parent.name == "circuits" and target.stem in CELLS:
+            continue
+        lines.extend(expand(target))
+    return lines
+
+
+def compose(name, folder):
+    """Deck with the corner's header and the cells' netlist in place of its own."""
+    source = expand(ROOT / "benches" / f"{name}.sp")
+    lines = [source[0], f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}"]
+    lines.extend(source[1:])
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def start(name, folder):
+    deck = compose(name, folder)
+    log = open(folder / f"{name}.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                               stderr=subprocess.STDOUT)
+    return process, folder / f"{name}.log"
+
+
+def finish(name, process, log):
+    code = process.wait()
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines()
+              if re.match(r"^\s*(Error|error)\s*:", line) or "aborted" in line]
+    if code != 0 or errors:
+        raise BenchError(f"{name}: ngspice exit {code}, {errors[:3]} (see {log})")
+    return text
+
+
+def run(name, folder):
+    process, log = start(name, folder)
+    return finish(name, process, log)
+
+
+def echoed(text, name):
+    """Value of a 'name = number' line of a deck's log."""
+    values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise BenchError(f"{name}: expected one printed value, found {len(values)}")
+    value = float(values[0])
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is not finite ({values[0]})")
+    return value
+
+
+def columns(path, count):
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    if table.shape[1] < count or not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: expected {count} finite columns, got {table.shape}")
+    return table
+
+
+def noise_term(name, value):
+    if not math.isfinite(value) or value <= 0.0:
+        raise BenchError(f"{name} noise is {value}, not a positive finite figure")
+    return value
+
+
+# ------------------------------------------------------------------------------
+# Parameters of the corner
+# ------------------------------------------------------------------------------
+
+def sampled_buffer_noise(folder):
+    """Buffer noise at fe, switch open, carried to held by the tracking transfer."""
+    spectrum = columns(folder / "model_fe_noise.txt", 2)
+    transfer = columns(folder / "model_fe_to_held.txt", 2)
+    frequency, density = spectrum[:, 0], spectrum[:, 1]
+    if np.any(density < 0.0):
+        raise BenchError("buffer noise density is negative")
+    weight = np.interp(np.log10(frequency), np.log10(transfer[:, 0]), transfer[:, 1])
+    return math.sqrt(np.trapezoid((density * weight) ** 2, frequency))
+
+
+def characterise(folder):
+    temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    vofs = bench_param("vofs_a")
+
+    frontend = run("model_frontend", folder)
+    transfer = columns(folder / "model_fe_dc.txt", 2)
+    probe, fe = transfer[:, 0], transfer[:, 1]
+    inside = (probe > LEVEL_LO - 0.005) & (probe < LEVEL_HI + 0.005)
+    cubic, quadratic, gain, shift = np.polyfit(probe[inside] - LEVEL_MID, fe[inside], 3)
+
+    held_levels = np.array([float(value) for value in
+                            re.findall(r"^held_level = (\S+)\s*$", frontend, re.MULTILINE)])
+    levels = np.linspace(LEVEL_LO, LEVEL_HI, 5)
+    if len(held_levels) != 5 or not np.all(np.isfinite(held_levels)):
+        raise BenchError(f"model_frontend printed {len(held_levels)} held levels, expected 5")
+    fe_at = np.interp(levels, probe, fe)
+    pedestal_curve, pedestal_slope, pedestal_v = np.polyfit(levels - LEVEL_MID,
+                                                            held_levels - fe_at, 2)
+
+    trip = np.array([[float(value) for value in pair] for pair in
+                     re.findall(r"^trip_point (\S+) (\S+)\s*$", run("comp_offset", folder),
+                                re.MULTILINE)])
+    if trip.shape != (10, 2) or not np.all(np.isfinite(trip)):
+        raise BenchError(f"comp_offset printed {len(trip)} trip points, expected 10")
+    references, offsets = trip[:5, 0], trip[:5, 1]
+    trip_curve, trip_slope, trip_v = np.polyfit(references - vofs, offsets, 2)
+
+    run("model_dac", folder)
+    dac = columns(folder / "model_dac.txt", 2)[:, 1]
+    if len(dac) != 1024:
+        raise BenchError(f"model_dac.txt holds {len(dac)} levels, expected 1024")
+
+    noise = run("model_noise", folder)
+    hold_capacitance = echoed(frontend, "hold_capacitance")
+    if hold_capacitance <= 0.0:
+        raise BenchError(f"hold capacitance is {hold_capacitance}")
+
+    return {
+        "centre": LEVEL_MID,
+        "buffer_shift": shift,
+        "buffer_gain": gain,
+        "buffer_quadratic": quadratic,
+        "buffer_cubic": cubic,
+        "pole_hz": echoed(frontend, "pole_hz"),
+        "pedestal_v": pedestal_v,
+        "pedestal_slope": pedestal_slope,
+        "pedestal_curve": pedestal_curve,
+        "vofs": vofs,
+        "trip_v": trip_v,
+        "trip_slope": trip_slope,
+        "trip_curve": trip_curve,
+        "noise_buffer": noise_term("buffer", sampled_buffer_noise(folder)),
+        "noise_ktc": noise_term("kT/C", math.sqrt(BOLTZMANN * temperature / hold_capacitance)),
+        "noise_comp": noise_term("preamplifier", echoed(noise, "comp_noise")),
+        "noise_dac": noise_term("DAC", echoed(noise, "dac_noise")),
+        "seed": SEED,
+    }, dac, {"hold_capacitance_ff": 1e15 * hold_capacitance,
+              "noise_buffer_open_mv": 1e3 * echoed(frontend, "buffer_noise")}
+
+
+def write_parameters(path, parameters, dac):
+    with open(path, "w") as file:
+        for name, value in parameters.items():
+            file.write(f"{name} {value:.9g}\n")
+        for code, level in enumerate(dac):
+            file.write(f"dac_{code} {level:.9g}\n")
+
+
+# ------------------------------------------------------------------------------
+# Model records
+# ------------------------------------------------------------------------------
+
+def compile_model(folder):
+    binary = folder / "geode_model_record.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "geode_model_record", "-o", str(binary),
+                    str(ROOT / "rtl/geode_search.sv"),
+                    str(ROOT / "model/geode_channel_model.sv"),
+                    str(ROOT / "model/geode_model_record.sv")], check=True)
+    return binary
+
+
+def model_record(binary, parameters, out, arguments):
+    compare = bench_param("t_compare")
+    command = ["vvp", "-n", str(binary), f"+model={parameters}", f"+out={out}",
+               f"+compare_ns={compare:g}"] + arguments
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or "FATAL" in result.stdout or "ERROR" in result.stdout:
+        raise BenchError(f"model record {out.name} failed: {result.stdout[-400:]}"
+                         f"{result.stderr[-400:]}")
+    return read_points(out)
+
+
+def sine_record(binary, parameters, folder, comparisons):
+    step = SINE_TRIGGER_NS / SINE_POINTS
+    return model_record(binary, parameters, folder / f"model_sine_n{comparisons}.txt", [
+        "+record=sine", f"+points={SINE_POINTS}", f"+n_comp={comparisons}",
+        f"+rung={SINE_RUNG}", f"+trigger_ns={SINE_TRIGGER_NS:g}", f"+centre={LEVEL_MID}",
+        f"+amplitude={SINE_AMPLITUDE}", f"+frequency={SINE_HZ:g}",
+        f"+phase_step_ns={step:.9f}"])
+
+
+def dc_record(binary, parameters, folder):
+    trigger = bench_param("t_trigger")
+    return model_record(binary, parameters, folder / "model_dc.txt", [
+        "+record=dc", "+points=3", "+n_comp=1", "+rung=0", "+cal_points=2",
+        f"+trigger_ns={trigger:g}", f"+level0={LEVEL_LO}", f"+level1={LEVEL_HI}",
+        f"+level2={LEVEL_MID}"])
+
+
+# ------------------------------------------------------------------------------
+# Transistor record, co-simulated
+# ------------------------------------------------------------------------------
+
+def compile_cosim(folder):
+    binary = folder / "model_dc.vvp"
+    defines = [f"-DPOINTS=3", f"-DTRIGGER_NS={bench_param('t_trigger'):g}",
+               "-DPHASE_STEP_PS=0", "-DCAL_POINTS=2", "-DFIRST_RUNG=0",
+               f"-DCOMPARE_NS={bench_param('t_compare'):g}"]
+    subprocess.run(["iverilog", "-g2012", *defines, "-s", "geode_cosim", "-o", str(binary),
+                    str(ROOT / "rtl/geode_search.sv"), str(ROOT / "benches/geode_cosim.sv")],
+                   check=True)
+    return binary
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def report(name, value):
+    print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main():
+    run_folder = Path(os.environ["SIGNOFF_DIR"])
+    transistors = run_folder / "transistors"
+    transistors.mkdir(parents=True, exist_ok=True)
+
+    # the transistor record runs beside the characterisation decks
+    compile_cosim(transistors)
+    deck = compose("model_channel", transistors)
+    deck.write_text(deck.read_text().replace(f"{ROOT}/build/cosim/model_dc.vvp",
+                                             str(transistors / "model_dc.vvp")))
+    channel, channel_log = start("model_channel", transistors)
+
+    try:
+        characterisation = run_folder / "characterisation"
+        parameters, dac, extras = characterise(characterisation)
+    except BaseException:
+        channel.kill()
+        raise
+    parameter_file = run_folder / "model_parameters.txt"
+    write_parameters(parameter_file, parameters, dac)
+
+    binary = compile_model(run_folder)
+    sine = sine_record(binary, parameter_file, run_folder, 1)
+    timeouts = sum(point.timeout for point in sine)
+    comparisons = sum(point.decisions for point in sine) / len(sine)
+    figures = sine_figures(sine, SINE_HZ)
+    averaged = {n: sine_figures(sine_record(binary, parameter_file, run_folder, n), SINE_HZ)
+                for n in AVERAGING_MODES}
+    model_dc = dc_record(binary, parameter_file, run_folder)
+
+    finish("model_channel", channel, channel_log)
+    transistor_dc = read_points(transistors / "points.txt")
+    if len(transistor_dc) != 3:
+        raise BenchError(f"transistor record holds {len(transistor_dc)} points, expected 3")
+    if any(point.timeout for point in transistor_dc + model_dc):
+        raise BenchError("a calibration or midscale point ended on its timeout")
+
+    noise = [parameters[name] for name in ("noise_buffer", "noise_ktc", "noise_comp",
+                                          "noise_dac")]
+    report("sndr_db", figures["sndr_db"])
+    report("sfdr_db", figures["sfdr_db"])
+    report("comparisons_per_point", comparisons)
+    report("timeouts", timeouts)
+    report("noise_buffer_mv", 1e3 * parameters["noise_buffer"])
+    report("noise_ktc_mv", 1e3 * parameters["noise_ktc"])
+    report("noise_comp_mv", 1e3 * parameters["noise_comp"])
+    report("noise_dac_mv", 1e3 * parameters["noise_dac"])
+    report("noise_total_mv", 1e3 * math.sqrt(sum(term * term for term in noise)))
+    for name, value in extras.items():
+        report(name, value)
+    report("pole_mhz", 1e-6 * parameters["pole_hz"])
+    report("buffer_gain", parameters["buffer_gain"])
+    report("buffer_cubic", parameters["buffer_cubic"])
+    for n, averaged_figures in averaged.items():
+        report(f"sndr_n{n}_db", averaged_figures["sndr_db"])
+        report(f"sfdr_n{n}_db", averaged_figures["sfdr_db"])
+    names = ("lo", "hi", "mid")
+    for name, model_point, transistor_point in zip(names, model_dc, transistor_dc):
+        report(f"model_code_{name}", model_point.code)
+        report(f"transistor_code_{name}", transistor_point.code)
+    report("agree_codes", max(abs(m.code - t.code) for m, t in zip(model_dc, transistor_dc)))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, RecordError, subprocess.CalledProcessError, KeyError) as error:
+        sys.exit(f"model_bench: {error}")

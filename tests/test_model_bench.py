@@ -1,0 +1,92 @@
+# ==============================================================================
+# test_model_bench.py -- model bench's noise and readers on known records
+# ==============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+
+import model_bench  # noqa: E402
+from model_bench import BenchError, columns, echoed, noise_term, sampled_buffer_noise  # noqa: E402
+
+
+def write_records(folder, density, pole_hz):
+    frequency = np.logspace(2, math.log10(2e10), 400)
+    np.savetxt(folder / "model_fe_noise.txt", np.column_stack([frequency, density(frequency)]))
+    transfer = 1.0 / np.sqrt(1.0 + (frequency / pole_hz) ** 2)
+    np.savetxt(folder / "model_fe_to_held.txt", np.column_stack([frequency, transfer]))
+
+
+# ------------------------------------------------------------------------------
+# Buffer noise carried to held
+# ------------------------------------------------------------------------------
+
+def test_white_noise_through_one_pole(tmp_path):
+    # 5 nV/rtHz through a 700 MHz pole: 5n * sqrt(pi/2 * 700M), about 0.166 mV
+    write_records(tmp_path, lambda f: np.full_like(f, 5e-9), 700e6)
+    expected = 5e-9 * math.sqrt(math.pi / 2 * 700e6)
+    assert sampled_buffer_noise(tmp_path) == pytest.approx(expected, rel=0.02)
+
+
+def test_pole_halved_takes_noise_down_by_root_two(tmp_path):
+    write_records(tmp_path, lambda f: np.full_like(f, 5e-9), 700e6)
+    wide = sampled_buffer_noise(tmp_path)
+    write_records(tmp_path, lambda f: np.full_like(f, 5e-9), 350e6)
+    narrow = sampled_buffer_noise(tmp_path)
+    assert wide / narrow == pytest.approx(math.sqrt(2), rel=0.02)
+
+
+def test_negative_density_is_refused(tmp_path):
+    write_records(tmp_path, lambda f: np.full_like(f, -5e-9), 700e6)
+    with pytest.raises(BenchError):
+        sampled_buffer_noise(tmp_path)
+
+
+def test_missing_spectrum_is_refused(tmp_path):
+    write_records(tmp_path, lambda f: np.full_like(f, 5e-9), 700e6)
+    (tmp_path / "model_fe_noise.txt").unlink()
+    with pytest.raises(BenchError):
+        sampled_buffer_noise(tmp_path)
+
+
+def test_garbled_record_is_refused(tmp_path):
+    (tmp_path / "record.txt").write_text("1.0 2.0\n1.0 nan\n")
+    with pytest.raises(BenchError):
+        columns(tmp_path / "record.txt", 2)
+    (tmp_path / "record.txt").write_text("1.0 two\n")
+    with pytest.raises(BenchError):
+        columns(tmp_path / "record.txt", 2)
+
+
+# ------------------------------------------------------------------------------
+# Printed values and noise terms
+# ------------------------------------------------------------------------------
+
+def test_echoed_value_is_read_once():
+    assert echoed("pole_hz = 6.9E+08\n", "pole_hz") == pytest.approx(6.9e8)
+    with pytest.raises(BenchError):
+        echoed("pole_hz = 6.9E+08\npole_hz = 7E+08\n", "pole_hz")
+    with pytest.raises(BenchError):
+        echoed("pole_hz = \n", "pole_hz")
+    with pytest.raises(BenchError):
+        echoed("pole_hz = nan\n", "pole_hz")
+
+
+@pytest.mark.parametrize("value", [-1e-4, 0.0, math.nan, math.inf])
+def test_noise_term_must_be_positive_and_finite(value):
+    with pytest.raises(BenchError):
+        noise_term("DAC", value)
+
+
+def test_noise_term_passes_a_positive_figure():
+    assert noise_term("DAC", 4e-4) == 4e-4
+
+
+def test_bench_times_come_from_the_benches():
+    assert model_bench.bench_param("t_compare") > 0.0
+    assert model_bench.bench_param("t_trigger") > model_bench.bench_param("t_compare")
