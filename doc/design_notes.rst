@@ -356,3 +356,49 @@ and fast transistors with high-resistance poly give the lowest bandwidth in
 range B (442.5 and 445.3 MHz), both below the 500 MHz row and both from the
 NMOS follower's pole at the bottom of range B.
 
+
+4. Model, controller and flow
+=============================
+
+The failures below were met while building the real-number model, its bench,
+the controller's reset synchroniser and the stock flow. Figures come from
+``signoff sim`` runs of the ``model``, ``logic`` and ``flow`` benches on
+2026-12-20.
+
+**Synchroniser that never reset.** With the two-flop synchroniser in place,
+a wrapper that drove rst_n low from time 0 gave the flops no falling edge,
+so they left reset as unknown and the code stayed unknown. Every wrapper and
+bench now asserts rst_n after time 0, then clocks the synchroniser with two
+sclk pulses ahead of the first trigger, so no comparison is lost.
+
+**DAC noise that was not run.** The first DAC noise analysis named a noise
+input with no AC value. ngspice aborted it and the deck printed the previous
+analysis' total, the preamplifier's 1.38 mV, as the DAC's noise. The input
+now has an AC value, and the bench fails on an aborted analysis as on any
+error line.
+
+**Preamplifier noise on the schematic.** Taken on the schematic, the
+preamplifier's noise referred to held was 0.34 mV at tt and 0.41 mV at
+ff_hot, because its outputs have no wiring capacitance there and their noise
+runs flat to about 2 GHz. Taken on the extracted comparator it is 0.24 and
+0.28 mV, which raised the model's SNDR at ff_hot from 50.1 to about 50.6 dB
+with the same seed.
+
+**Buffer noise with the switch open.** Integrated at fe with the switch open,
+the buffer's noise is 0.28 mV at tt. Carried to held by the tracking
+transfer from fe to held, measured in the same deck, it is 0.26 mV, since
+most of it lies below the track-and-hold's pole.
+
+**DAC noise dominates the SNDR estimate.** The DAC's noise at ref is about
+0.40 mV at every corner, and 0.21, 0.21 and 0.17 mV of it come from the
+sink's diode, the sink and the sink's cascode (``.noise`` contributions at
+tt). The sink's gate line carries no filter, because a filtered line held
+ref's kick for over 100 ns (section 1.3), and the sink runs in weak
+inversion for range B's headroom, where its noise per unit current is
+highest. This leaves the model's SNDR about 0.6 dB above 50 dB at ff_hot.
+
+**Adder cells at the slow corner.** With the stock flow's adder mapping
+(the PDK's half- and full-adder cells), the path from dout through the
+majority count and the code step missed setup by 2.81 ns at the slow corner,
+and repair could not close it. The flow builds the adders from gates, as the
+PDK's own example does, and both corners then have positive slack.

@@ -10,8 +10,7 @@ a second set of cases raised against the plan and the specification (R rows),
 from the review of the plan's revision after the first cut (V rows) and from
 the first cut's own figures at every corner (F rows). The table
 keeps every finding with its severity, the fix taken and the test or run that
-covers it in this project. A cover marked *not built yet* belongs to a part
-that still stands in ``signoff/pending``.
+covers it in this project.
 
 .. list-table::
    :header-rows: 1
@@ -55,9 +54,10 @@ that still stands in ``signoff/pending``.
      - serious
      - Timeout of 64 decisions, odd N_comp with majority, direction cleared at
        each point, first point of a record on rung 64.
-     - ``tb/geode_search_tb.sv``: a point that does not move and the move 0 to
-       1022 at N_comp 1, 3, 9 and 63 without timeout. The model bench printing
-       its timeout count is not built yet.
+     - ``logic`` bench (``tb/geode_logic_tb.sv``): a point that does not move,
+       with its exact decision count, and the move 0 to 1022 at N_comp 1, 3, 9
+       and 63 without timeout. The ``model`` bench prints the timeouts of its
+       sine record (stretch row ``model_timeouts``).
    * - S5
      - The span followed res_high_po and the followers' shift drifted about
        +-60 mV at L = 0.5 um, against a 55 mV margin at ff_hot.
@@ -80,9 +80,12 @@ that still stands in ``signoff/pending``.
      - The model's noise left out the buffer and the DAC, and a ``.noise``
        through the closed switch reads low or nan.
      - serious
-     - Every term carried, buffer noise with the switch open, DAC noise at ref
-       at midscale with filtered gate lines.
-     - Not built yet (model bench and its characterisation deck).
+     - Every term carried, buffer noise with the switch open carried to held
+       by the tracking transfer, DAC noise at ref at midscale. The sink's gate
+       line is not filtered (see the design notes), so the DAC term is the
+       largest, about 0.4 mV.
+     - ``model`` bench prints each term at every corner, and fails on a
+       negative or non-finite noise.
    * - M1
      - Bridge thresholds at their defaults read a 1.62 V dout as unknown, and
        a 1.0 V high cannot flip a thick-oxide level shifter.
@@ -108,13 +111,16 @@ that still stands in ``signoff/pending``.
      - A circuit fault in a drawn block moves no figure once it is extracted.
      - minor
      - Circuit faults go in the DAC or the bias.
-     - Not built yet (the four planted faults).
+     - Four ``[[fault]]`` entries: the DAC's 16-unit source at the 8-unit
+       width (``dnl_a``), the bias block's DAC mirror at half length
+       (``sndr``), the T/H dummy's gate wire over the switch (LVS of
+       ``geode_th``), a point restarting from code 512 (``logic_bench``).
    * - m3
      - A comparator offset of 3 mV does not fit a 30 fF input.
      - minor
      - 10 mV at 3 sigma in the window budget.
-     - ``comp_decision`` prints ``offset_mv``. Its mismatch run is not built
-       yet.
+     - ``comp_offset`` prints the offset over 20 mismatch samples at tt
+       (stretch row ``comp_offset``).
    * - m4
      - The T/H switch's Ron is highest at 85 C.
      - minor
@@ -142,7 +148,7 @@ that still stands in ``signoff/pending``.
      - serious
      - Every calibration point starts on rung 64 whatever the register holds,
        and calibration refuses an end with its timeout or clip flag.
-     - ``tb/geode_search_tb.sv`` calibration points with the rung register at
+     - ``tb/geode_logic_tb.sv`` calibration points with the rung register at
        4. Measurement tests refusing a clipped and a timed-out end.
    * - R4
      - A search that only overshoots to 1023 could set the clip flag and have
@@ -150,7 +156,7 @@ that still stands in ``signoff/pending``.
      - major
      - The clip flag is set only when the decision at code 0 or 1023 still
        points outward, and the point ends there.
-     - ``tb/geode_search_tb.sv`` level at code 973 from 512 on rung 64, with
+     - ``tb/geode_logic_tb.sv`` level at code 973 from 512 on rung 64, with
        clip clear, and levels above and below the window with clip set.
    * - V1
      - A cascoded NMOS follower sink cannot keep 100 mV to spare at fe of 0.28 to 0.4 V, and raising the shift lifts range A past the switch's and the preamplifier's headroom.

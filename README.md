@@ -30,7 +30,8 @@ ibias ─► BIAS ─► buffer, comparator, DAC
 | geode_comp | `circuits/geode_comp.sp` | `layout/geode_comp.tcl` | PMOS-input preamplifier, StrongARM latch, NOR latch, level-down inverter |
 | geode_dac | `circuits/geode_dac.sp` | | 36 level shifters, 31 unary and 5 binary cells, half-scale sink, res_high_po load |
 | geode_channel | `circuits/geode_channel.sp` | | the five blocks joined, with wire loads between them |
-| geode_search | `rtl/geode_search.sv` | | neighbour multi-step search and code decode |
+| geode_search | `rtl/geode_search.sv` | `flow/run_flow.py` | neighbour multi-step search, reset synchroniser and code decode |
+| geode_channel_model | `model/geode_channel_model.sv` | | real-number model of the channel around the unchanged controller |
 
 The buffer, track-and-hold and comparator are drawn by one Magic Tcl script
 each, from the PDK's device generators, and every row that holds them
@@ -40,6 +41,14 @@ has its own configuration (`signoff/geode_buffer.toml`, `geode_th.toml`,
 comparison is made 25 ns after the strobe, in an 80 ns trigger, a value
 that every bench and the co-simulation wrapper take from
 `benches/bench_common.sp`.
+
+The real-number model in `model/` carries the buffer's gain, shift, cubic
+term and pole, the track-and-hold's pedestal and kT/C, the comparator's trip
+curve and the DAC's 1024 levels, each taken at the same corner by the
+`model` bench from the extracted drawings, and the noise of each block as an
+estimate from `.noise`. The controller is verified through the model by the
+`logic` bench and a reset test in Icarus, and goes through the PDK's stock
+OpenROAD flow (`flow/`). The datasheet is `doc/datasheet.rst`.
 
 ## 2 Results
 
@@ -92,17 +101,21 @@ Yosys, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and the
 ```
 python3 -m pip install pytest numpy && make capture   # captures the bench sine at typical
 bash .ci/run                                           # builds everything and passes the tests
+make tb                                                # controller bench and reset test
+make flow                                              # stock OpenROAD flow of the controller
 make crossed                                           # block benches at crossed corners, outside CI
 ```
 
 `make capture` builds the controller for co-simulation and the drawn blocks,
 and runs the whole channel at tt, printing the SNDR, the largest fit error,
 the power and the CPU seconds a trigger. `.ci/run` installs what it uses,
-builds everything, runs the controller's search cases, the measurement tests
+builds everything, runs the controller's bench and reset test, the measurement tests
 and `signoff run` on every configuration in `signoff/`, and prints
 `signoff/pending` and the time of the whole run. `make crossed` runs the
 block benches at the crossed corners of `signoff/crossed/crossed_corners.toml`,
-whose results are kept in `doc/design_notes.rst`.
+whose results are kept in `doc/design_notes.rst`. The datasheet's plots
+are drawn by `doc/plot_datasheet.py` (it needs matplotlib) and its tables
+by `doc/datasheet_tables.py`, each from the records of a named run.
 
 ## 4 Sign-off
 
