@@ -13,7 +13,8 @@ model_channel -- whole channel at the calibration points and midscale of range A
 .include $ROOT/circuits/geode_channel.sp
 .include $ROOT/benches/channel_harness.sp
 
-.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/model_dc.vvp"]
+* controller compiled into the run folder by the model bench
+.model search d_cosim simulation="ivlng" sim_args=["model_dc.vvp"]
 
 * probe level picked by the point number, through 50 ohm
 BPROBE probe_src 0 V = (v(point_bit1) > {vccd/2}) ? {probe2}

@@ -290,9 +290,6 @@ def main():
 
     # the transistor record runs beside the characterisation decks
     compile_cosim(transistors)
-    deck = compose("model_channel", transistors)
-    deck.write_text(deck.read_text().replace(f"{ROOT}/build/cosim/model_dc.vvp",
-                                             str(transistors / "model_dc.vvp")))
     channel, channel_log = start("model_channel", transistors)
 
     try:
