@@ -377,6 +377,14 @@ analysis' total, the preamplifier's 1.38 mV, as the DAC's noise. The input
 now has an AC value, and the bench fails on an aborted analysis as on any
 error line.
 
+**Transistor record with no controller.** The model bench first rewrote the
+controller's path in its whole-channel deck and then composed the deck
+again, so the deck named a file that only an earlier build had left. Hand
+runs passed on that leftover file, and the first CI run on a clean clone
+found no controller. d_cosim only warned, and the record stopped with
+"record did not finish", which failed the bench at every corner. The deck
+now names the controller in its own run folder, where the bench compiles it.
+
 **Preamplifier noise on the schematic.** Taken on the schematic, the
 preamplifier's noise referred to held was 0.34 mV at tt and 0.41 mV at
 ff_hot, because its outputs have no wiring capacitance there and their noise

@@ -52,8 +52,9 @@ OpenROAD flow (`flow/`). The datasheet is `doc/datasheet.rst`.
 
 ## 2 Results
 
-The figures below come from the `.ci/run` of commit 0103298 on a clean clone
-on 2026-12-20 (its `signoff run signoff/geode.toml`). The buffer,
+The figures below come from the `.ci/run` of commit c7e71a7 on a clean clone
+on 2026-12-20 (its `signoff run signoff/geode.toml`), and the datasheet's
+tables come from the same run. The buffer,
 track-and-hold and comparator were simulated from their extracted drawings
 in every row that holds them, and the bias and DAC were schematics. Each
 figure is the worst over the three locked corners, and over -40 and 85 C
@@ -66,12 +67,12 @@ where the row names both. Rows that are missed stand in `signoff/pending`.
 | 300 mV step at 2 ns, distance from its final held value | at most 1 mV | 0.47 mV | ff_hot, 85 C | extracted | yes |
 | Comparator decision at 1 mV overdrive | at most 3 ns | 2.01 ns | ss_cold, 85 C | extracted | yes |
 | Trip shift after a 300 mV held step (project row) | at most 0.2 mV | 1.58 mV | ss_cold, 85 C | extracted | no (0.15 mV or less elsewhere) |
-| DC error after calibration, range A | at most 3 codes | 1.25 codes | ss_cold | transistors | yes |
+| DC error after calibration, range A | at most 3 codes | 2 codes | ff_hot | transistors | yes |
 | DC error after calibration, range B | at most 3 codes | 13 codes | ff_hot | transistors | no (7.75 at tt) |
 | Offset before calibration, range A (reported) | none | 36.6 to 83.2 mV | | transistors | |
-| Offset before calibration, range B (reported) | none | 79.6 to 120.9 mV | | transistors | |
-| Sine capture SNDR, 4 MHz, 0.6 Vpp, 16 points | at least 48 dB | 50.4 dB | tt | transistors | yes |
-| Sine capture, largest distance from the fitted sine | at most 4 codes | 1.75 codes | ss_cold | transistors | yes |
+| Offset before calibration, range B (reported) | none | 79.6 to 120.0 mV | | transistors | |
+| Sine capture SNDR, 4 MHz, 0.6 Vpp, 16 points | at least 48 dB | 48.4 dB | tt | transistors | yes |
+| Sine capture, largest distance from the fitted sine | at most 4 codes | 1.98 codes | tt | transistors | yes |
 | Power from the 5 V supply during capture | at most 6 mW | 5.71 mW | tt | transistors | yes |
 | DAC DNL, range A | at most 1 LSB | 0.67 LSB | sample 11 | schematic | yes |
 | DAC DNL, range B | at most 1 LSB | 0.44 LSB | sample 8 | schematic | yes |
@@ -82,21 +83,31 @@ where the row names both. Rows that are missed stand in `signoff/pending`.
 | Comparator trip bow across a range (project row) | at most 0.3 code | 0.094 code | tt, -40 C | extracted | yes |
 | Comparator trip bow, 20 mismatch samples (project row) | at most 0.3 code | 1.52 codes | sample 13 | extracted | no |
 | Comparator offset, 20 mismatch samples (printed) | none | 0.48 to 25.2 mV | | extracted | |
+| Model SNDR, 4 MHz sine, 1024 points, estimated noise | at least 50 dB | 50.57 dB | ff_hot | model | yes |
+| Model SFDR, same record (stretch) | at least 58 dB | 62.0 dB | ff_hot | model | yes |
+| Model against transistors, codes at the calibration points and midscale | at most 3 codes | 2 codes | tt | model, transistors | yes |
+| Noise estimate, root sum of squares of four terms (printed) | none | 0.52 to 0.60 mV | | model | |
+| Failed checks of the logic bench | 0 | 0 | | logic simulation | yes |
+| Unknown outputs in the reset test | 0 | 0 | | Icarus | yes |
+| Worst slack, slow and fast corners, 5% derate | at least 0 ns | 0.136 and 0.130 ns | | stock flow | yes |
+| Routing and DRC violations | 0 | 0 | | stock flow | yes |
 
 The drawn blocks each pass their own configuration: DRC has no error, LVS
 matches, and their own rows give a track-and-hold bandwidth of at least
 2185 MHz, a comparator decision of at most 1.84 ns, and a buffer bandwidth
 into 150 fF of 574 MHz at ff_hot, which misses the buffer's 600 MHz share
-and is listed. The model, the logic bench, the reset test and the flow are
-not built yet, so their rows are not measured. A whole-channel trigger took
-3.6 to 4.0 CPU seconds in the DC records and 5.1 to 5.5 in the sine record
-in that run, with eight runs sharing the machine.
+and is listed. A whole-channel trigger took 2.0 to 2.6 CPU seconds in the
+DC records and 2.5 to 2.7 in the sine record in that run, with eight runs
+sharing the machine. The model's SNDR stands 0.57 dB above its limit at
+ff_hot, where the DAC's noise at ref (0.41 mV) is the largest term, and it
+rises to 53.1 and 54.9 dB at ff_hot when each decision is the majority of 3
+and 9 comparisons.
 
 ## 3 Set-up and use
 
 The machine needs ngspice 45 with its Icarus shim (`d_cosim`), Icarus Verilog,
-Yosys, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and the
-`signoff` command. Python packages are installed by the commands below.
+Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen,
+KLayout, the SKY130 PDK under `$PDK_ROOT` and the `signoff` command. Python packages are installed by the commands below.
 
 ```
 python3 -m pip install pytest numpy && make capture   # captures the bench sine at typical
