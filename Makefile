@@ -23,8 +23,9 @@ $(error benches/bench_common.sp gives no t_trigger)
 endif
 
 # record shapes of the co-simulated benches
-DC_SHAPE   := -DPOINTS=5 -DTRIGGER_NS=$(TRIGGER_NS) -DPHASE_STEP_PS=0 -DCAL_POINTS=2 -DFIRST_RUNG=0
-SINE_SHAPE := -DPOINTS=16 -DTRIGGER_NS=250 -DPHASE_STEP_PS=15625 -DCAL_POINTS=0 -DFIRST_RUNG=0
+# CAL_MASK marks calibration points by bit, 17 for points 0 and 4 (the range ends)
+DC_SHAPE   := -DPOINTS=5 -DTRIGGER_NS=$(TRIGGER_NS) -DPHASE_STEP_PS=0 -DCAL_MASK=17 -DFIRST_RUNG=0
+SINE_SHAPE := -DPOINTS=16 -DTRIGGER_NS=250 -DPHASE_STEP_PS=15625 -DCAL_MASK=0 -DFIRST_RUNG=0
 TIMING     := -DCOMPARE_NS=$(COMPARE_NS)
 
 .PHONY: all cosim layout tb test flow signoff check capture crossed clean

@@ -7,10 +7,10 @@ channel_dc_a -- whole channel, five DC levels in range A
 
 .param vofs     = {vofs_a}
 .param probe0   = 1.400
-.param probe1   = 2.100
-.param probe2   = 1.575
-.param probe3   = 1.750
-.param probe4   = 1.925
+.param probe1   = 1.575
+.param probe2   = 1.750
+.param probe3   = 1.925
+.param probe4   = 2.100
 
 .include $ROOT/circuits/geode_channel.sp
 .include $ROOT/benches/channel_harness.sp

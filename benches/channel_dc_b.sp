@@ -7,10 +7,10 @@ channel_dc_b -- whole channel, five DC levels in range B
 
 .param vofs     = {vofs_b}
 .param probe0   = -0.100
-.param probe1   = 0.600
-.param probe2   = 0.075
-.param probe3   = 0.250
-.param probe4   = 0.425
+.param probe1   = 0.075
+.param probe2   = 0.250
+.param probe3   = 0.425
+.param probe4   = 0.600
 
 .include $ROOT/circuits/geode_channel.sp
 .include $ROOT/benches/channel_harness.sp

@@ -15,8 +15,8 @@
 `ifndef PHASE_STEP_PS
 `define PHASE_STEP_PS 0
 `endif
-`ifndef CAL_POINTS
-`define CAL_POINTS 2
+`ifndef CAL_MASK
+`define CAL_MASK 0
 `endif
 `ifndef FIRST_RUNG
 `define FIRST_RUNG 1
@@ -34,7 +34,7 @@ module geode_cosim (
     localparam int POINTS       = `POINTS;
     localparam int TRIGGER_PS   = `TRIGGER_NS * 1000;
     localparam int PHASE_STEP   = `PHASE_STEP_PS;
-    localparam int CAL_POINTS   = `CAL_POINTS;
+    localparam int CAL_MASK     = `CAL_MASK;
     localparam int START_PS     = `START_NS * 1000;
 
     // trigger timing from the strobe's rising edge, ps
@@ -64,7 +64,8 @@ module geode_cosim (
     int decisions_in_point = 0;
     int record_file;
 
-    assign calibrate = (point < CAL_POINTS);
+    // bit k of the mask marks point k as a calibration point
+    assign calibrate = (point < 32) && CAL_MASK[point];
     // The Icarus shim of d_cosim handles at most 32 bits a port, so the
     // thermometer lines leave on a vector of their own.
     assign thermometer = t;

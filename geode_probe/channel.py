@@ -14,9 +14,13 @@ from geode_probe.calibration import calibrate, offset_mv
 from geode_probe.records import read_cpu_seconds, read_levels, read_points
 from geode_probe.sinefit import fit_sine, sfdr_db, sndr_db
 
-# level order of a DC record: range ends, then 1/4, 1/2 and 3/4 of the range
+# A DC record visits its levels in order of code: low end, 1/4, 1/2, 3/4 and
+# high end of the range, so no point moves across the whole range.
 DC_POINTS = 5
-MIDSCALE = 3
+LOW_END = 0
+MIDSCALE = 2
+HIGH_END = 4
+INNER = (1, 2, 3)
 
 
 def dc_codes(points, levels, vofs):
@@ -25,11 +29,11 @@ def dc_codes(points, levels, vofs):
         raise RecordError(f"a DC record holds {DC_POINTS} points, got {len(points)} "
                           f"points and {len(levels)} levels")
     return {
-        "code_lo": points[0].code,
-        "code_hi": points[1].code,
+        "code_lo": points[LOW_END].code,
+        "code_hi": points[HIGH_END].code,
         "code_mid": points[MIDSCALE].code,
-        "clip_lo": int(points[0].clip),
-        "clip_hi": int(points[1].clip),
+        "clip_lo": int(points[LOW_END].clip),
+        "clip_hi": int(points[HIGH_END].clip),
         "timeouts": sum(point.timeout for point in points),
         "offset_mv": offset_mv(points[MIDSCALE].code, vofs, levels[MIDSCALE]),
     }
@@ -37,9 +41,9 @@ def dc_codes(points, levels, vofs):
 
 def dc_error(points, levels):
     """Largest distance in codes of the inner levels after calibration."""
-    calibration = calibrate(points[0], points[1], levels[0], levels[1])
-    errors = [point.code - calibration.codes(level)
-              for point, level in zip(points[2:], levels[2:])]
+    calibration = calibrate(points[LOW_END], points[HIGH_END],
+                            levels[LOW_END], levels[HIGH_END])
+    errors = [points[index].code - calibration.codes(levels[index]) for index in INNER]
     return max(abs(error) for error in errors)
 
 
