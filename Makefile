@@ -9,38 +9,46 @@ BUILD    := build
 
 RTL      := rtl/geode_search.sv
 COSIM    := benches/geode_cosim.sv
+TRIGGER  := model/geode_trigger.svh
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  := $(patsubst layout/%.tcl,$(BUILD)/gds/%.gds,$(wildcard layout/*.tcl))
 
-# comparison time and trigger period, from the benches' own lines
-COMPARE_NS := $(shell sed -n 's/^\.param *t_compare *= *\([0-9]*\)n.*/\1/p' benches/bench_common.sp)
-TRIGGER_NS := $(shell sed -n 's/^\.param *t_trigger *= *\([0-9]*\)n.*/\1/p' benches/bench_common.sp)
-ifeq ($(COMPARE_NS),)
-$(error benches/bench_common.sp gives no t_compare)
+# comparison time and trigger period in ns, from the benches' own lines
+COMPARE_NS := $(shell $(PYTHON) -m geode_probe.timing t_compare)
+ifneq ($(.SHELLSTATUS),0)
+$(error benches/bench_common.sp gives no readable t_compare)
 endif
-ifeq ($(TRIGGER_NS),)
-$(error benches/bench_common.sp gives no t_trigger)
+TRIGGER_NS := $(shell $(PYTHON) -m geode_probe.timing t_trigger)
+ifneq ($(.SHELLSTATUS),0)
+$(error benches/bench_common.sp gives no readable t_trigger)
 endif
 
 # record shapes of the co-simulated benches
 # CAL_MASK marks calibration points by bit, 17 for points 0 and 4 (the range ends)
-DC_SHAPE   := -DPOINTS=5 -DTRIGGER_NS=$(TRIGGER_NS) -DPHASE_STEP_PS=0 -DCAL_MASK=17 -DFIRST_RUNG=0
-SINE_SHAPE := -DPOINTS=16 -DTRIGGER_NS=250 -DPHASE_STEP_PS=15625 -DCAL_MASK=0 -DFIRST_RUNG=0
-TIMING     := -DCOMPARE_NS=$(COMPARE_NS)
+# The agreement's record visits the low end, midscale and high end, and its
+# mask of 5 marks the two ends.
+DC_SHAPE    := -DPOINTS=5 -DTRIGGER_NS=$(TRIGGER_NS) -DPHASE_STEP_PS=0 -DCAL_MASK=17 -DFIRST_RUNG=0
+SINE_SHAPE  := -DPOINTS=16 -DTRIGGER_NS=250 -DPHASE_STEP_PS=15625 -DCAL_MASK=0 -DFIRST_RUNG=0
+AGREE_SHAPE := -DPOINTS=3 -DTRIGGER_NS=$(TRIGGER_NS) -DPHASE_STEP_PS=0 -DCAL_MASK=5 -DFIRST_RUNG=0
+TIMING      := -DCOMPARE_NS=$(COMPARE_NS)
 
 .PHONY: all cosim layout tb test flow signoff check capture crossed clean
 
 all: cosim layout
 
-cosim: $(BUILD)/cosim/channel_dc.vvp $(BUILD)/cosim/channel_sine.vvp
+cosim: $(BUILD)/cosim/channel_dc.vvp $(BUILD)/cosim/channel_sine.vvp $(BUILD)/cosim/channel_agree.vvp
 
-$(BUILD)/cosim/channel_dc.vvp: $(RTL) $(COSIM) benches/bench_common.sp Makefile
+$(BUILD)/cosim/channel_dc.vvp: $(RTL) $(COSIM) $(TRIGGER) benches/bench_common.sp Makefile
 	mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 $(DC_SHAPE) $(TIMING) -s geode_cosim -o $@ $(RTL) $(COSIM)
+	$(IVERILOG) -g2012 -I model $(DC_SHAPE) $(TIMING) -s geode_cosim -o $@ $(RTL) $(COSIM)
 
-$(BUILD)/cosim/channel_sine.vvp: $(RTL) $(COSIM) benches/bench_common.sp Makefile
+$(BUILD)/cosim/channel_sine.vvp: $(RTL) $(COSIM) $(TRIGGER) benches/bench_common.sp Makefile
 	mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 $(SINE_SHAPE) $(TIMING) -s geode_cosim -o $@ $(RTL) $(COSIM)
+	$(IVERILOG) -g2012 -I model $(SINE_SHAPE) $(TIMING) -s geode_cosim -o $@ $(RTL) $(COSIM)
+
+$(BUILD)/cosim/channel_agree.vvp: $(RTL) $(COSIM) $(TRIGGER) benches/bench_common.sp Makefile
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -I model $(AGREE_SHAPE) $(TIMING) -s geode_cosim -o $@ $(RTL) $(COSIM)
 
 # drawn blocks, each script writes its own GDS
 layout: $(LAYOUTS)

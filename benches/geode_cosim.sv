@@ -37,12 +37,6 @@ module geode_cosim (
     localparam int CAL_MASK     = `CAL_MASK;
     localparam int START_PS     = `START_NS * 1000;
 
-    // trigger timing from the strobe's rising edge, ps
-    localparam int CLK_RISE_PS    = `COMPARE_NS * 1000;
-    localparam int CLK_FALL_PS    = CLK_RISE_PS + 5000;
-    localparam int SCLK_RISE_PS   = CLK_RISE_PS + 6000;
-    localparam int STROBE_FALL_PS = CLK_RISE_PS + 8000;
-
     logic        strobe = 1'b0;
     logic        clk = 1'b0;
     logic        sclk = 1'b0;
@@ -63,6 +57,7 @@ module geode_cosim (
     int trigger = 0;
     int decisions_in_point = 0;
     int record_file;
+    longint strobe_at;
 
     // bit k of the mask marks point k as a calibration point
     assign calibrate = (point < 32) && CAL_MASK[point];
@@ -89,10 +84,14 @@ module geode_cosim (
     );
 
     // trigger sequence
+    // The probe is a source in the deck, so only the edges are taken here.
+    `define GEODE_TRIGGER_EDGES_ONLY
+    `include "geode_trigger.svh"
+    `undef GEODE_TRIGGER_EDGES_ONLY
+
     // Each strobe is placed on an absolute grid, so a phase step moves only
     // the strobes of later points and the probed waveform keeps its phase.
     initial begin
-        longint strobe_at;
         // asserted after time 0, so the reset flops see a falling edge
         #100 rst_n = 1'b0;
         record_file = $fopen("points.txt", "w");
@@ -111,25 +110,20 @@ module geode_cosim (
             strobe_at = longint'(START_PS) + longint'(trigger) * TRIGGER_PS
                         + longint'(point) * PHASE_STEP;
             #(strobe_at - $time);
-            strobe = 1'b1;
-            #(CLK_RISE_PS);
-            clk = 1'b1;
-            #(CLK_FALL_PS - CLK_RISE_PS);
-            clk = 1'b0;
-            #(SCLK_RISE_PS - CLK_FALL_PS);
-            if ($isunknown(sense[0])) begin
-                $display("ERROR geode_cosim: unknown dout at sclk, trigger %0d", trigger);
-                error = 1'b1;
-            end
-            sclk = 1'b1;
-            #(STROBE_FALL_PS - SCLK_RISE_PS);
-            strobe = 1'b0;
-            sclk = 1'b0;
+            trigger_edges(`COMPARE_NS);
             trigger++;
         end
 
         finished = 1'b1;
         $fclose(record_file);
+    end
+
+    // dout at each trigger's sclk edge, the reset pulses come with the strobe low
+    always @(posedge sclk) begin
+        if (strobe && $isunknown(sense[0])) begin
+            $display("ERROR geode_cosim: unknown dout at sclk, trigger %0d", trigger);
+            error = 1'b1;
+        end
     end
 
     // point bookkeeping
@@ -138,7 +132,7 @@ module geode_cosim (
         decisions_in_point++;
         if (point_done) begin
             $fdisplay(record_file, "%0d %0d %0d %0d %0d %0.3f", point, result, clip, timeout,
-                      decisions_in_point, ($realtime - SCLK_RISE_PS - 1) / 1000.0);
+                      decisions_in_point, strobe_at / 1000.0);
             $fflush(record_file);
             decisions_in_point = 0;
             point++;

@@ -1,20 +1,20 @@
-model_channel -- whole channel at the calibration points and midscale of range A
+model_channel -- whole channel at the range ends and midscale of range A
 * ==============================================================================
 * model_channel.sp -- transistor codes that the model is held against
 * ==============================================================================
 
 .include $ROOT/benches/bench_common.sp
 
+* levels in order of code, with the ends as calibration points (mask 5)
 .param vofs   = {vofs_a}
 .param probe0 = 1.400
-.param probe1 = 2.100
-.param probe2 = 1.750
+.param probe1 = 1.750
+.param probe2 = 2.100
 
 .include $ROOT/circuits/geode_channel.sp
 .include $ROOT/benches/channel_harness.sp
 
-* controller compiled into the run folder by the model bench
-.model search d_cosim simulation="ivlng" sim_args=["model_dc.vvp"]
+.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/channel_agree.vvp"]
 
 * probe level picked by the point number, through 50 ohm
 BPROBE probe_src 0 V = (v(point_bit1) > {vccd/2}) ? {probe2}

@@ -71,6 +71,10 @@ def read_points(path):
 def read_levels(path, count=None):
     """One number a line, or the last column of ngspice's wrdata."""
     path, rows = _lines(path)
+    for number, row in enumerate(rows):
+        if len(row) != len(rows[0]):
+            raise RecordError(f"{path}: level {number} has {len(row)} fields, "
+                              f"level 0 has {len(rows[0])}")
     try:
         levels = np.array([float(row[-1]) for row in rows])
     except ValueError as error:

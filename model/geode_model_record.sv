@@ -12,7 +12,7 @@ module geode_model_record;
     string  record_kind;
     string  out_path;
     integer points;
-    integer cal_points;
+    integer cal_mask;
     integer comparisons;
     integer rung_register;
     real    trigger_ns;
@@ -42,8 +42,10 @@ module geode_model_record;
     integer trigger = 0;
     integer comparisons_in_point = 0;
     integer record_file;
+    real    strobe_at;
 
-    assign calibrate = (point < cal_points);
+    // bit k of the mask marks point k as a calibration point
+    assign calibrate = (point < 32) && cal_mask[point];
 
     geode_channel_model channel (
         .probe        (probe),
@@ -65,7 +67,7 @@ module geode_model_record;
         .timeout      (timeout)
     );
 
-    function automatic real probe_at(input real at_ns);
+    function automatic real probe_level(input real at_ns);
         if (record_kind == "sine")
             return sine_centre + sine_amplitude * $sin(2.0 * PI * sine_hz * at_ns * 1.0e-9);
         return dc_level[point];
@@ -99,15 +101,18 @@ module geode_model_record;
             $fatal(1, "geode_model_record: n_comp %0d is not odd from 1 to 63", comparisons);
 
         if (record_kind == "sine") begin
-            cal_points = 0;
+            cal_mask = 0;
             require_real("centre", sine_centre);
             require_real("amplitude", sine_amplitude);
             require_real("frequency", sine_hz);
             require_real("phase_step_ns", phase_step_ns);
         end else if (record_kind == "dc") begin
-            require_integer("cal_points", cal_points);
+            require_integer("cal_mask", cal_mask);
             phase_step_ns = 0.0;
             if (points > 8) $fatal(1, "geode_model_record: a DC record holds at most 8 levels");
+            if (cal_mask < 0 || cal_mask >= (1 << points))
+                $fatal(1, "geode_model_record: cal_mask %0d marks a point past the %0d levels",
+                       cal_mask, points);
             for (int k = 0; k < points; k++) require_real($sformatf("level%0d", k), dc_level[k]);
         end else begin
             $fatal(1, "geode_model_record: record %s is neither sine nor dc", record_kind);
@@ -118,14 +123,9 @@ module geode_model_record;
     // Trigger sequence
     // -------------------------------------------------------------------------
 
-    // probe is updated every 50 ps over the 4 ns before each strobe, which
-    // is more than ten time constants of the buffer's pole
-    localparam integer UPDATES = 80;
-    localparam real    UPDATE_NS = 0.05;
+    `include "geode_trigger.svh"
 
     initial begin
-        real strobe_at;
-        real update_at;
         #0;
         record_file = $fopen(out_path, "w");
         if (record_file == 0) $fatal(1, "geode_model_record: cannot write %s", out_path);
@@ -143,17 +143,8 @@ module geode_model_record;
 
         while (point < points) begin
             strobe_at = 20.0 + trigger * trigger_ns + point * phase_step_ns;
-            for (int k = UPDATES; k >= 0; k--) begin
-                update_at = strobe_at - k * UPDATE_NS;
-                #(update_at - $realtime);
-                probe = probe_at(update_at);
-            end
-            strobe = 1'b1;
-            #(compare_ns) clk = 1'b1;
-            #5 clk = 1'b0;
-            #1 sclk = 1'b1;
-            #2 strobe = 1'b0;
-            sclk = 1'b0;
+            track_probe(strobe_at);
+            trigger_edges(compare_ns);
             trigger++;
         end
 
@@ -167,7 +158,7 @@ module geode_model_record;
         comparisons_in_point++;
         if (point_done) begin
             $fdisplay(record_file, "%0d %0d %0d %0d %0d %0.6f", point, result, clip, timeout,
-                      comparisons_in_point, $realtime - 0.001 - compare_ns - 6.0);
+                      comparisons_in_point, strobe_at);
             comparisons_in_point = 0;
             point++;
         end

@@ -1,10 +1,12 @@
 # ==============================================================================
-# model_bench.py -- characterise one corner, run the model and the transistors
+# model_bench.py -- model and agreement benches at one corner
 # ==============================================================================
 
+import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -16,15 +18,18 @@ sys.path.insert(0, str(ROOT))
 
 from geode_probe import RecordError  # noqa: E402
 from geode_probe.channel import sine_figures  # noqa: E402
-from geode_probe.records import read_points  # noqa: E402
+from geode_probe.records import read_cpu_seconds, read_points  # noqa: E402
+from geode_probe.timing import ParameterError, parameter_text, spice_value, time_ns  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 CELLS = ("geode_bias", "geode_buffer", "geode_th", "geode_comp", "geode_dac")
 
-# range A: ends and middle, and the bench sine
+# range A levels in order of code, and the bench sine
 LEVEL_LO = 1.40
-LEVEL_HI = 2.10
 LEVEL_MID = 1.75
+LEVEL_HI = 2.10
+AGREEMENT_LEVELS = {"lo": LEVEL_LO, "mid": LEVEL_MID, "hi": LEVEL_HI}
+AGREEMENT_CAL_MASK = 5
 SINE_HZ = 4e6
 SINE_AMPLITUDE = 0.3
 SINE_POINTS = 1024
@@ -33,24 +38,20 @@ SINE_RUNG = 1
 AVERAGING_MODES = (3, 9)
 SEED = 1
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
+# co-simulated controller of the agreement's transistor record, from make all
+CONTROLLER = Path("build/cosim/channel_agree.vvp")
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def bench_param(name):
-    text = (ROOT / "benches/bench_common.sp").read_text()
-    match = re.search(rf"^\.param\s+{name}\s*=\s*([0-9.]+)(n?)", text, re.MULTILINE)
-    if not match:
-        raise BenchError(f"benches/bench_common.sp gives no {name}")
-    return float(match.group(1))
+def bench_time_ns(name):
+    return float(time_ns(name))
+
+
+def bench_volts(name):
+    return float(spice_value(parameter_text(name)))
 
 
 # ------------------------------------------------------------------------------
@@ -80,7 +81,6 @@ def compose(name, folder):
              f".include {os.environ['SIGNOFF_NETLIST']}"]
     lines.extend(source[1:])
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -153,7 +153,7 @@ def sampled_buffer_noise(folder):
 
 def characterise(folder):
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    vofs = bench_param("vofs_a")
+    vofs = bench_volts("vofs_a")
 
     frontend = run("model_frontend", folder)
     transfer = columns(folder / "model_fe_dc.txt", 2)
@@ -225,17 +225,16 @@ def write_parameters(path, parameters, dac):
 
 def compile_model(folder):
     binary = folder / "geode_model_record.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "geode_model_record", "-o", str(binary),
-                    str(ROOT / "rtl/geode_search.sv"),
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-s", "geode_model_record",
+                    "-o", str(binary), str(ROOT / "rtl/geode_search.sv"),
                     str(ROOT / "model/geode_channel_model.sv"),
                     str(ROOT / "model/geode_model_record.sv")], check=True)
     return binary
 
 
 def model_record(binary, parameters, out, arguments):
-    compare = bench_param("t_compare")
     command = ["vvp", "-n", str(binary), f"+model={parameters}", f"+out={out}",
-               f"+compare_ns={compare:g}"] + arguments
+               f"+compare_ns={bench_time_ns('t_compare'):.12g}"] + arguments
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or "FATAL" in result.stdout or "ERROR" in result.stdout:
         raise BenchError(f"model record {out.name} failed: {result.stdout[-400:]}"
@@ -253,54 +252,36 @@ def sine_record(binary, parameters, folder, comparisons):
 
 
 def dc_record(binary, parameters, folder):
-    trigger = bench_param("t_trigger")
+    levels = [f"+level{k}={level}" for k, level in enumerate(AGREEMENT_LEVELS.values())]
     return model_record(binary, parameters, folder / "model_dc.txt", [
-        "+record=dc", "+points=3", "+n_comp=1", "+rung=0", "+cal_points=2",
-        f"+trigger_ns={trigger:g}", f"+level0={LEVEL_LO}", f"+level1={LEVEL_HI}",
-        f"+level2={LEVEL_MID}"])
+        "+record=dc", f"+points={len(levels)}", "+n_comp=1", "+rung=0",
+        f"+cal_mask={AGREEMENT_CAL_MASK}", f"+trigger_ns={bench_time_ns('t_trigger'):.12g}",
+        *levels])
 
 
 # ------------------------------------------------------------------------------
-# Transistor record, co-simulated
-# ------------------------------------------------------------------------------
-
-def compile_cosim(folder):
-    binary = folder / "model_dc.vvp"
-    defines = [f"-DPOINTS=3", f"-DTRIGGER_NS={bench_param('t_trigger'):g}",
-               "-DPHASE_STEP_PS=0", "-DCAL_POINTS=2", "-DFIRST_RUNG=0",
-               f"-DCOMPARE_NS={bench_param('t_compare'):g}"]
-    subprocess.run(["iverilog", "-g2012", *defines, "-s", "geode_cosim", "-o", str(binary),
-                    str(ROOT / "rtl/geode_search.sv"), str(ROOT / "benches/geode_cosim.sv")],
-                   check=True)
-    return binary
-
-
-# ------------------------------------------------------------------------------
-# Bench
+# Benches
 # ------------------------------------------------------------------------------
 
 def report(name, value):
     print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def main():
-    run_folder = Path(os.environ["SIGNOFF_DIR"])
-    transistors = run_folder / "transistors"
-    transistors.mkdir(parents=True, exist_ok=True)
+def report_cpu():
+    """CPU of every simulation this bench ran and waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    report("bench_cpu_s", usage.ru_utime + usage.ru_stime)
 
-    # the transistor record runs beside the characterisation decks
-    compile_cosim(transistors)
-    channel, channel_log = start("model_channel", transistors)
 
-    try:
-        characterisation = run_folder / "characterisation"
-        parameters, dac, extras = characterise(characterisation)
-    except BaseException:
-        channel.kill()
-        raise
+def model_parameters(run_folder):
+    parameters, dac, extras = characterise(run_folder / "characterisation")
     parameter_file = run_folder / "model_parameters.txt"
     write_parameters(parameter_file, parameters, dac)
+    return parameters, parameter_file, extras
 
+
+def model_bench(run_folder):
+    parameters, parameter_file, extras = model_parameters(run_folder)
     binary = compile_model(run_folder)
     sine = sine_record(binary, parameter_file, run_folder, 1)
     timeouts = sum(point.timeout for point in sine)
@@ -308,14 +289,6 @@ def main():
     figures = sine_figures(sine, SINE_HZ)
     averaged = {n: sine_figures(sine_record(binary, parameter_file, run_folder, n), SINE_HZ)
                 for n in AVERAGING_MODES}
-    model_dc = dc_record(binary, parameter_file, run_folder)
-
-    finish("model_channel", channel, channel_log)
-    transistor_dc = read_points(transistors / "points.txt")
-    if len(transistor_dc) != 3:
-        raise BenchError(f"transistor record holds {len(transistor_dc)} points, expected 3")
-    if any(point.timeout for point in transistor_dc + model_dc):
-        raise BenchError("a calibration or midscale point ended on its timeout")
 
     noise = [parameters[name] for name in ("noise_buffer", "noise_ktc", "noise_comp",
                                           "noise_dac")]
@@ -336,15 +309,67 @@ def main():
     for n, averaged_figures in averaged.items():
         report(f"sndr_n{n}_db", averaged_figures["sndr_db"])
         report(f"sfdr_n{n}_db", averaged_figures["sfdr_db"])
-    names = ("lo", "hi", "mid")
-    for name, model_point, transistor_point in zip(names, model_dc, transistor_dc):
+
+
+def require_controller():
+    """The co-simulated controller, built by make all and current with its sources."""
+    # A deck once ran on a controller that only an earlier build had left, so
+    # the file is checked against its sources before the record starts.
+    if not (ROOT / CONTROLLER).is_file():
+        raise BenchError(f"{CONTROLLER} is missing, run make all")
+    query = subprocess.run(["make", "-q", str(CONTROLLER)], cwd=ROOT, capture_output=True,
+                           text=True)
+    if query.returncode != 0:
+        detail = query.stderr.strip()[-300:]
+        raise BenchError(f"{CONTROLLER} is older than its sources, run make all"
+                         + (f" ({detail})" if detail else ""))
+
+
+def agreement_bench(run_folder):
+    require_controller()
+    transistors = run_folder / "transistors"
+
+    # the transistor record runs beside the characterisation decks
+    channel, channel_log = start("model_channel", transistors)
+    try:
+        _, parameter_file, _ = model_parameters(run_folder)
+        binary = compile_model(run_folder)
+        model_dc = dc_record(binary, parameter_file, run_folder)
+    except BaseException:
+        channel.kill()
+        channel.wait()
+        raise
+    finish("model_channel", channel, channel_log)
+
+    transistor_dc = read_points(transistors / "points.txt")
+    for name, record in (("model", model_dc), ("transistor", transistor_dc)):
+        if len(record) != len(AGREEMENT_LEVELS):
+            raise BenchError(f"{name} record holds {len(record)} points, "
+                             f"expected {len(AGREEMENT_LEVELS)}")
+    if any(point.timeout for point in transistor_dc + model_dc):
+        raise BenchError("a calibration or midscale point ended on its timeout")
+
+    for name, model_point, transistor_point in zip(AGREEMENT_LEVELS, model_dc, transistor_dc):
         report(f"model_code_{name}", model_point.code)
         report(f"transistor_code_{name}", transistor_point.code)
     report("agree_codes", max(abs(m.code - t.code) for m, t in zip(model_dc, transistor_dc)))
+    report("transistor_cpu_s", read_cpu_seconds(channel_log))
+
+
+BENCHES = {"model": model_bench, "agreement": agreement_bench}
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="model/model_bench.py")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    options = parser.parse_args(arguments)
+    BENCHES[options.bench](Path(os.environ["SIGNOFF_DIR"]))
+    report_cpu()
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, RecordError, subprocess.CalledProcessError, KeyError) as error:
+    except (BenchError, RecordError, ParameterError, subprocess.CalledProcessError,
+            KeyError) as error:
         sys.exit(f"model_bench: {error}")

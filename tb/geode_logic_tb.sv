@@ -10,8 +10,6 @@ module geode_logic_tb;
     // ideal parameter file, where code c sits at vofs + (c - 512) LSB
     localparam real    CENTRE        = 1.75;
     localparam real    LSB_V         = 0.9 / 1024.0;
-    localparam integer UPDATES       = 80;
-    localparam real    UPDATE_NS     = 0.05;
     localparam integer POINT_LIMIT   = 64 * 63 + 16;
     localparam integer TRIGGER_LIMIT = 200000;
 
@@ -127,22 +125,18 @@ module geode_logic_tb;
     endtask
 
     // -------------------------------------------------------------------------
-    // Trigger sequence, as in the model's record generator
+    // Trigger sequence, shared with the model's record generator
     // -------------------------------------------------------------------------
 
+    `include "geode_trigger.svh"
+
+    function automatic real probe_level(input real at_ns);
+        return CENTRE + (level - 512.0) * LSB_V;
+    endfunction
+
     task automatic trigger();
-        real volts;
-        volts = CENTRE + (level - 512.0) * LSB_V;
-        for (int k = UPDATES; k >= 0; k--) begin
-            #(next_strobe - k * UPDATE_NS - $realtime);
-            probe = volts;
-        end
-        strobe = 1'b1;
-        #(compare_ns) clk = 1'b1;
-        #5 clk = 1'b0;
-        #1 sclk = 1'b1;
-        #2 strobe = 1'b0;
-        sclk = 1'b0;
+        track_probe(next_strobe);
+        trigger_edges(compare_ns);
         next_strobe += trigger_ns;
         triggers++;
         if (triggers > TRIGGER_LIMIT) $fatal(1, "geode_logic_tb: over %0d triggers", TRIGGER_LIMIT);
@@ -232,7 +226,7 @@ module geode_logic_tb;
     initial begin
         if (!$value$plusargs("compare_ns=%f", compare_ns)) $fatal(1, "geode_logic_tb: no +compare_ns=");
         if (!$value$plusargs("trigger_ns=%f", trigger_ns)) $fatal(1, "geode_logic_tb: no +trigger_ns=");
-        if (trigger_ns < compare_ns + 8.0 + UPDATES * UPDATE_NS + 1.0)
+        if (trigger_ns < compare_ns + 8.0 + PROBE_UPDATES * PROBE_STEP_NS + 1.0)
             $fatal(1, "geode_logic_tb: trigger of %g ns is too short", trigger_ns);
 
         // The code axis above holds only for the ideal file, so any other

@@ -17,13 +17,9 @@ fail() {
 mkdir -p "$out" || { echo "run_logic: cannot make $out" >&2; exit 1; }
 out=$(cd "$out" && pwd)
 
-# comparison time and trigger period, from the benches' own lines
-compare_ns=$(sed -n 's/^\.param *t_compare *= *\([0-9.]*\)n.*/\1/p' benches/bench_common.sp)
-trigger_ns=$(sed -n 's/^\.param *t_trigger *= *\([0-9.]*\)n.*/\1/p' benches/bench_common.sp)
-if [ -z "$compare_ns" ] || [ -z "$trigger_ns" ]; then
-    echo "run_logic: benches/bench_common.sp gives no t_compare or t_trigger" >&2
-    exit 1
-fi
+# comparison time and trigger period in ns, from the benches' own lines
+compare_ns=$(python3 -m geode_probe.timing t_compare) || exit 1
+trigger_ns=$(python3 -m geode_probe.timing t_trigger) || exit 1
 
 # ------------------------------------------------------------------------------
 # Compile and run, from the sources in this tree
@@ -36,7 +32,7 @@ run() {
     local log=$out/$bench.log
     rm -f "$out/$bench.vvp" "$log"
 
-    if ! iverilog -g2012 -s "$bench" -o "$out/$bench.vvp" "$@" >"$log" 2>&1; then
+    if ! iverilog -g2012 -I model -s "$bench" -o "$out/$bench.vvp" "$@" >"$log" 2>&1; then
         fail "$bench does not compile (see $log)"
         return 1
     fi

@@ -13,6 +13,8 @@ from geode_probe.channel import dc_codes, dc_error, main, sine_figures
 from geode_probe.linearity import dnl_inl, worst
 from geode_probe.records import Point, read_cpu_seconds, read_levels, read_points
 from geode_probe.sinefit import fit_sine, sfdr_db, sndr_db
+from geode_probe.timing import ParameterError, format_ns, time_ns
+from geode_probe.timing import main as timing_main
 
 CASES = Path(__file__).parent / "cases"
 
@@ -98,6 +100,26 @@ def test_missing_empty_and_garbled_levels_raise(tmp_path):
     (tmp_path / "nan.txt").write_text("0 1.0\n1 nan\n2 1.2\n")
     with pytest.raises(RecordError):
         read_levels(tmp_path / "nan.txt")
+
+
+def test_levels_with_uneven_lines_are_refused():
+    with pytest.raises(RecordError, match="level 2 has 3 fields"):
+        read_levels(CASES / "levels_ragged.txt")
+
+
+@pytest.mark.parametrize("text", [
+    "1.4\n1.75\n2.1\n",
+    " 1.4000000000e+00  1.4000000000e+00 \n 1.7500000000e+00  1.7500000000e+00 \n"
+    " 2.1000000000e+00  2.1000000000e+00 \n",
+    "0\t1.4\n1\t1.75\n2\t2.1\n"])
+def test_levels_of_one_or_two_columns_are_read(tmp_path, text):
+    (tmp_path / "levels.txt").write_text(text)
+    assert read_levels(tmp_path / "levels.txt", 3) == pytest.approx([1.4, 1.75, 2.1])
+
+
+@pytest.mark.parametrize("name", ["levels_dc_a.txt", "levels_dc_b.txt"])
+def test_level_cases_are_read(name):
+    assert read_levels(CASES / name, 6).size == 6
 
 
 @pytest.mark.parametrize("reader, text", [
@@ -443,3 +465,56 @@ def test_cpu_seconds_come_from_the_log(tmp_path):
             read_cpu_seconds(log)
     with pytest.raises(RecordError):
         read_cpu_seconds(tmp_path / "missing.log")
+
+
+# ------------------------------------------------------------------------------
+# Bench times
+# ------------------------------------------------------------------------------
+
+def common_lines(tmp_path, compare, trigger="80n"):
+    deck = tmp_path / "bench_common.sp"
+    deck.write_text(f"* bench times\n.param vofs_a = 2.184\n.param    t_compare    = {compare}\n"
+                    f".param    t_trigger    = {trigger}\n.csparam compare_time = {{t_compare}}\n")
+    return deck
+
+
+@pytest.mark.parametrize("written, expected", [
+    ("25n", "25"), ("22.5n", "22.5"), ("22.5ns", "22.5"), ("2500p", "2.5"),
+    ("22500ps", "22.5"), ("0.025u", "25"), ("2.5e-8", "25"), ("25N", "25")])
+def test_times_are_read_with_their_scale(tmp_path, written, expected):
+    assert format_ns(time_ns("t_compare", common_lines(tmp_path, written))) == expected
+
+
+def test_time_without_a_scale_is_seconds(tmp_path):
+    # 25 with no scale is 25 s, never 25 ns
+    assert time_ns("t_compare", common_lines(tmp_path, "25")) == 25e9
+
+
+@pytest.mark.parametrize("written", ["25x", "2 5n", "25m", "25meg", "{t_trigger - 55n}", "n25",
+                                     "25n5", "-25n", "0n", ""])
+def test_garbled_or_negative_times_are_refused(tmp_path, written):
+    with pytest.raises(ParameterError):
+        time_ns("t_compare", common_lines(tmp_path, written))
+
+
+def test_missing_or_repeated_time_is_refused(tmp_path):
+    deck = common_lines(tmp_path, "25n")
+    with pytest.raises(ParameterError, match="gives no t_settle"):
+        time_ns("t_settle", deck)
+    deck.write_text(deck.read_text() + ".param t_compare = 20n\n")
+    with pytest.raises(ParameterError, match="2 times"):
+        time_ns("t_compare", deck)
+    with pytest.raises(ParameterError):
+        time_ns("t_compare", tmp_path / "missing.sp")
+
+
+def test_timing_command_prints_ns_or_fails(tmp_path, capsys):
+    timing_main(["t_trigger", "--deck", str(common_lines(tmp_path, "22.5n"))])
+    assert capsys.readouterr().out == "80\n"
+    with pytest.raises(SystemExit) as stop:
+        timing_main(["t_compare", "--deck", str(common_lines(tmp_path, "25 n"))])
+    assert stop.value.code != 0
+
+
+def test_project_times_are_read():
+    assert time_ns("t_trigger") > time_ns("t_compare") > 0

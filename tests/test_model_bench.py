@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import model_bench  # noqa: E402
 from model_bench import BenchError, columns, echoed, noise_term, sampled_buffer_noise  # noqa: E402
+
+IDEAL = Path(__file__).parent / "cases" / "model_ideal.txt"
 
 
 def write_records(folder, density, pole_hz):
@@ -88,5 +91,57 @@ def test_noise_term_passes_a_positive_figure():
 
 
 def test_bench_times_come_from_the_benches():
-    assert model_bench.bench_param("t_compare") > 0.0
-    assert model_bench.bench_param("t_trigger") > model_bench.bench_param("t_compare")
+    assert model_bench.bench_time_ns("t_compare") > 0.0
+    assert model_bench.bench_time_ns("t_trigger") > model_bench.bench_time_ns("t_compare")
+    assert 0.0 < model_bench.bench_volts("vofs_a") < 5.0
+
+
+# ------------------------------------------------------------------------------
+# Agreement record
+# ------------------------------------------------------------------------------
+
+def test_agreement_levels_run_in_order_of_code():
+    levels = list(model_bench.AGREEMENT_LEVELS.values())
+    assert levels == sorted(levels)
+    assert list(model_bench.AGREEMENT_LEVELS) == ["lo", "mid", "hi"]
+
+
+def test_agreement_mask_marks_the_range_ends():
+    ends = [k for k, name in enumerate(model_bench.AGREEMENT_LEVELS) if name in ("lo", "hi")]
+    assert model_bench.AGREEMENT_CAL_MASK == sum(1 << k for k in ends)
+
+
+def test_transistor_deck_visits_the_same_levels():
+    deck = (Path(model_bench.ROOT) / "benches/model_channel.sp").read_text()
+    for k, level in enumerate(model_bench.AGREEMENT_LEVELS.values()):
+        assert f".param probe{k} = {level:.3f}" in deck
+    assert f"$ROOT/{model_bench.CONTROLLER}" in deck
+
+
+def test_make_all_builds_the_agreement_controller():
+    # dry run, every command printed and none executed
+    plan = subprocess.run(["make", "-n", "-B", "all"], cwd=model_bench.ROOT, capture_output=True,
+                          text=True, check=True).stdout
+    builds = [line.split() for line in plan.splitlines()
+              if line.startswith("iverilog") and f"{model_bench.CONTROLLER}" in line.split()]
+    assert len(builds) == 1
+    assert f"-DPOINTS={len(model_bench.AGREEMENT_LEVELS)}" in builds[0]
+    assert f"-DCAL_MASK={model_bench.AGREEMENT_CAL_MASK}" in builds[0]
+
+
+def test_model_dc_record_on_the_ideal_channel(tmp_path):
+    binary = model_bench.compile_model(tmp_path)
+    points = model_bench.dc_record(binary, IDEAL, tmp_path)
+    # ideal transfer, code 512 at midscale and 1024 codes in 0.9 V
+    levels = model_bench.AGREEMENT_LEVELS.values()
+    expected = [512 + (level - 1.75) * 1024 / 0.9 for level in levels]
+    assert [point.code for point in points] == pytest.approx(expected, abs=1.0)
+    assert not any(point.clip or point.timeout for point in points)
+
+
+def test_model_dc_record_refuses_a_mask_past_its_levels(tmp_path):
+    binary = model_bench.compile_model(tmp_path)
+    with pytest.raises(BenchError):
+        model_bench.model_record(binary, IDEAL, tmp_path / "dc.txt", [
+            "+record=dc", "+points=3", "+n_comp=1", "+rung=0", "+cal_mask=9",
+            "+trigger_ns=80", "+level0=1.4", "+level1=1.75", "+level2=2.1"])
