@@ -18,11 +18,13 @@ endtask
 
 `ifndef GEODE_TRIGGER_EDGES_ONLY
 
-// The probe is updated every 50 ps over the 4 ns before the strobe, which is
-// more than ten time constants of the buffer's pole. The module gives real
-// probe and the function probe_level(at_ns).
-localparam integer PROBE_UPDATES = 80;
-localparam real    PROBE_STEP_NS = 0.05;
+// The probe is updated every 250 ps over the 4 ns before the strobe, which is
+// more than ten time constants of the buffer's pole. The pole is solved
+// exactly for a probe that moves linearly between updates, and a straight
+// line between 250 ps updates of the bench sine is within 10 uV of it. The
+// module gives real probe and the function probe_level(at_ns).
+localparam integer PROBE_UPDATES = 16;
+localparam real    PROBE_STEP_NS = 0.25;
 
 task automatic track_probe(input real strobe_ns);
     real at_ns;
