@@ -410,3 +410,295 @@ highest. This leaves the model's SNDR about 0.6 dB above 50 dB at ff_hot.
 majority count and the code step missed setup by 2.81 ns at the slow corner,
 and repair could not close it. The flow builds the adders from gates, as the
 PDK's own example does, and both corners then have positive slack.
+
+
+5. CI budget
+============
+
+A whole ``.ci/run`` took 67 to 74 minutes on 8 cores with the core drawn,
+against the 30 minutes and 180 CPU minutes that CI is budgeted at. The work
+below cut the benches that cost most without dropping a row, corner,
+temperature, sample or fault. CPU seconds in this section were taken from
+``/proc`` once a second for every process of a run, with other simulations
+sharing the machine, so they are at the shared rate.
+
+5.1 Whole-channel trigger
+-------------------------
+
+Ten triggers of ``channel_dc_a`` at tt (0.82 us, from the deck that
+``signoff sim`` wrote on 2026-12-20) were run six ways at once, so that
+every variant saw the same load. The deck solves 3369 equations and spends
+three quarters of its time evaluating devices. A trigger takes about 300
+time points. About 45 of them sit at the 1 ns step cap between edges, and
+about 45 follow each of the five edges of a trigger (strobe rise, clk rise
+and fall, the code lines at sclk, strobe fall), where the step is set by the
+truncation error of the circuit's own response. ngspice lowers the
+truncation tolerance from 7 to 1 whenever XSPICE devices are present.
+
+The table below gives each variant's analysis time and the largest move of
+held less ref at a comparison, against the deck as written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Time
+     - Time points
+     - Largest move
+   * - Deck as written (3369 equations)
+     - 74.9 s
+     - 3319
+     - none
+   * - Extracted capacitors removed (diagnosis only)
+     - 67.0 s
+     - 3229
+     - 14.8 mV
+   * - Front end as schematics (2564 equations)
+     - 58.7 s
+     - 3546
+     - 18.3 mV
+   * - Parallel single fingers of the extraction merged (251 to 121 devices)
+     - 59.7 s
+     - 3331
+     - 1.2 mV
+   * - Device bypass
+     - 64.7 s
+     - 3350
+     - 2.5 mV
+   * - Step cap of 2 ns
+     - 69.4 s
+     - 3001
+     - 0.8 mV
+   * - Truncation tolerance of 7 (``set xtrtol=7``)
+     - about 35 % less
+     - 1900
+     - 69 mV
+
+The deck's own numerical noise on held is about 1 mV, since held moved by up
+to 0.9 mV between the KLU and the sparse solver in the same test, and by 0.5
+mV from trigger to trigger at a fixed probe level. Full DC records with
+device bypass at tt moved one code in each range (``channel_dc_a`` high end
+905 against 904, ``channel_dc_b`` midscale 506 against 507), and a
+truncation tolerance of 7 moved held by up to 18 mV. No variant was taken,
+so the codes at tt are those of the deck as written. The trigger's cost is
+set by its devices: the DAC's 364 MOSFETs, of which the 36 level shifters
+hold 216, and the drawn blocks' single fingers, which the extraction gives
+one device each. Merging those fingers gave back 20 % with held within the
+deck's noise, but the netlist that is simulated is the kit's extraction of
+the drawing, so fewer and wider fingers belong to the buffer's redraw.
+``make capture`` therefore still takes about 13 minutes at tt, and the
+trigger is not brought back toward its first-cut cost.
+
+5.2 DC records in order of code
+-------------------------------
+
+A DC record now visits the low end, 1/4, 1/2, 3/4 and the high end of its
+range, and the co-simulation wrapper marks its calibration points by a mask
+(points 0 and 4), so both still start on rung 64. At tt ``channel_dc_a``
+took 60 decisions against 77 and ``channel_dc_b`` 55 against 72
+(``signoff sim`` at tt on 2026-12-20, against the run of 44d1d0c). The
+table below gives the codes of both orders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Low end
+     - 1/4
+     - 1/2
+     - 3/4
+     - High end
+     - err_codes
+   * - ``channel_dc_a``, ends first
+     - 125
+     - 320
+     - 515
+     - 710
+     - 904
+     - 0.75
+   * - ``channel_dc_a``, in order of code
+     - 125
+     - 320
+     - 514
+     - 709
+     - 904
+     - 0.5
+   * - ``channel_dc_b``, ends first
+     - 132
+     - 315
+     - 507
+     - 702
+     - 895
+     - 7.25
+   * - ``channel_dc_b``, in order of code
+     - 132
+     - 315
+     - 507
+     - 702
+     - 893
+     - 7.25
+
+The inner levels are now reached from below, one quarter of the range at a
+time, and a code reached from the other side can differ by one or two, as
+the deck's numerical noise on held allows.
+
+5.3 Comparator searches
+-----------------------
+
+**Trip read from the latch.** ``comp_offset`` bisected fe over ±0.3 V in 14
+transients for each of its ten held levels, 140 transients and about 320
+CPU seconds a run. It now reads the latch's difference, out_held less
+out_ref, at 16 times from 0.5 to 2 ns after clk. Near the trip this
+difference grows in proportion to held less the trip. A straight line
+through the nearest low and high decisions, read at the latest time at which
+both are under 1 V, gives the trip once the time before agrees within 5 uV.
+The first comparison of a level is extrapolated from the trips before it,
+and fe is set with ``alter`` in place of ``alterparam`` and ``reset``. A run
+takes 26 to 37 transients at the locked corners and 28 to 49 in the 20
+mismatch samples, and at tt and -40 C it used 73 CPU seconds against 322 for
+the old deck run beside it (``comp_offset`` at tt, 2026-12-20). An estimate
+from the preamplifier's outputs was tried first and dropped, because the
+offset sits mostly in the latch and the preamplifier's zero lies 3.9 mV from
+the trip.
+
+**NOR latch left at mid-rail.** The nodeset on the comparator's decision
+node was not honoured at -40 C or in mismatch samples. The latch started at
+mid-rail and fell during the hold at a time and in a direction set by
+numerical noise, which moved held by up to 0.1 mV and the trip by about
+1 mV. ``comp_offset`` now holds the decision at 0 with ``.ic`` through the
+operating point. Against the old deck the ten trips agree within 19 uV at
+85 C and within 55 uV at -40 C, where the old search's own held bracket was
+up to 205 uV wide (``comp_offset`` at tt, ss_cold and ff_hot, 2026-12-20).
+Every new trip lies inside the old run's bracket or within 0.1 uV of it,
+and fe steps of 5 to 10 uV confirmed the new trip at three levels. The
+worst comp_bow at the locked corners is 0.075 code at tt and 85 C, against
+0.094 code at tt and -40 C before. Over the 20 mismatch samples the offset
+spans 0.50 to 25.1 mV and the worst bow is 0.46 code in sample 3, a smooth
+curve over range B. The 1.52 codes reported before for sample 13 came from
+the latch's start, and sample 13 now bows 0.17 code (``comp_offset`` at tt,
+20 samples, 2026-12-20). ``comp_decision`` still starts its latch from the
+nodeset.
+
+**Trip moves with the previous decision.** Started from a high decision in
+place of a low one, the comparator's trip is 0.98 mV higher at tt, 85 C and
+a held level of 1.834 V, and 1.25 mV higher in mismatch sample 13 at
+0.559 V (hand runs of the ``comp_offset`` deck, 2026-12-20). The latch keeps
+the previous decision until the next comparison, so in the channel this
+shift is about one LSB. No row measures it yet, and it stands in
+``signoff/pending``.
+
+**Band search in comp_decision.** ``comp_decision`` bisected each trip in
+14 or 12 fixed passes, 120 transients a run. Each search now aims at the
+trip first, from held against fe and from the preamplifier's output
+difference at clk, and then replays the same bisection with the same
+levels. Only the levels inside a band about the trip are simulated, and the
+others take the decision of their side. The band is needed because held is
+not smooth in fe at the 24.4 uV scale of the bisection. At tt and -40 C, fe
+levels 24.4 uV apart gave held levels up to 0.15 mV apart in either
+direction, so dout changes sign several times within about 0.2 mV of the
+trip. The band reaches one step plus three times the scatter of held about a
+straight line, and the search is replayed until its result lies inside.
+Every figure, trip and per-step shift is the same as before at tt and
+ss_cold at both temperatures, and the same holds for ``comp_alone``. The
+same scatter means that the -40 C values of ``preamp_recovery`` carry a
+numerical spread of about their own size.
+
+The table below lists the runs of the old and new decks side by side.
+
+=====================  ===========  ==========
+Run (2026-12-20)       Transients   CPU (s)
+=====================  ===========  ==========
+tt, -40 C              120 to 76    318 to 207
+tt, 85 C               120 to 56    300 to 158
+ss_cold, -40 C         120 to 60    236 to 145
+ss_cold, 85 C          120 to 70    229 to 170
+comp_alone, tt         42 to 28     18 to 14
+=====================  ===========  ==========
+
+5.4 Model and agreement
+-----------------------
+
+**Two benches.** The model's SNDR and its agreement with the transistors
+are separate command benches, ``model`` and ``agreement``, so the bias
+fault reruns only the characterisation and the model's records and no
+whole-channel run. The ``agreement`` bench runs its own characterisation
+beside a three-point transistor record at the low end, midscale and high
+end, in order of code, with the ends as calibration points (mask 5). At tt
+the ``model`` bench printed 51.18 dB SNDR and 64.34 dB SFDR, and 48.03 dB
+with the bias fault applied. Both records of the ``agreement`` bench found
+codes 125, 515 and 905, with the same decisions at the same strobe times
+(``signoff sim`` of ``model`` and ``agreement`` at tt, 2026-12-20).
+
+**Controller of the agreement record.** The transistor record's controller
+is built by ``make all`` as ``build/cosim/channel_agree.vvp``, like those of
+the other channel benches, and the bench refuses to start when ``make -q``
+finds it missing or older than its sources. A deck therefore can no longer
+run on a controller left by an earlier build.
+
+**One trigger sequence and one reader of the bench times.** The probe
+updates and the strobe, clk and sclk edges of a trigger are written once, in
+an include file that the model's record generator, the logic bench and the
+co-simulation wrapper share. Every delay in it carries its unit, so each
+file keeps its own timescale. The wrapper gave the same outputs at the same
+times as before in an Icarus run with a behavioural comparator. The
+comparison time and the trigger period are read from the benches' common
+lines by one reader, which takes a scale of u, n or p or plain seconds and
+stops the build on a value it cannot read.
+
+**Probe updates of the model.** The model's records updated the probe every
+50 ps over the 4 ns before each strobe. The pole is solved exactly for a
+probe that moves linearly between updates, and every 250 ps is within
+10 uV of the bench sine. The 1024-point sine record with one comparison a
+decision gave the same 1024 codes and 51.18 dB at tt, in 4.5 s in place of
+14.3 s (``vvp`` runs of the record on the parameters of the tt run above,
+2026-12-20).
+
+5.5 DAC linearity
+-----------------
+
+**DC sweep of the codes.** ``dac_linearity`` is still a transient of 1025
+slots of 40 ns a range, 292 CPU seconds at tt without mismatch and 422 s for
+mismatch sample 1, so its 20 samples are about 140 CPU minutes of each CI
+run. A DC sweep of all codes from one swept source, with every code line
+decoded from it, was tried on the schematic at tt (2026-12-20). With
+default options ngspice fell back to dynamic gmin stepping at every code,
+1.26 CPU seconds a code or about 2,600 s a sample. A larger itl2 (200 to
+10,000), Gray order of the codes, KLU, other tolerances, pivrel, pivtol,
+rshunt, gmin of 1e-10, source stepping in place of gmin stepping and code
+lines that ramp over two sweep points between codes did not remove the
+fallbacks. Ideal level shifters did not remove them either, so the shifters
+are not the cause. A nodeset of every node from the operating point at code
+0 kept the first 62 codes of range A in plain Newton at about 25 iterations
+a code, but the fallbacks returned further on, and from code 11 in range B.
+Newton in the sweep slows with distance from its start: codes 160 to 191
+took 391 iterations from an exact start at 160 and 12,904 from code 0. Even
+a 1 nV step of vofs after a converged point failed to converge within
+10,000 iterations, so the cause lies in the DAC's analog part and was not
+found. The row's bench therefore stays a transient, and the CI budget is
+missed by its cost.
+
+**Transient levels against settled levels.** An operating point at every
+code with reltol of 1e-6 puts every level shifter within 0.3 uV of its rail
+and gives dnl_a 0.014, inl_a 0.031, dnl_b 0.023 and inl_b 0.69 LSB, where
+the transient of ``dac_linearity`` gave 0.29, 0.40, 0.060 and 0.71 LSB
+(tt, no mismatch, 2026-12-20, 1,772 CPU seconds for both ranges). The
+transient levels differ from the settled ones by up to 0.32 LSB in range A
+and 0.10 LSB in range B, both at code 1023, and by more than 0.05 LSB at 609
+codes of range A and 2 of range B. In range A the difference grows with the
+code and peaks at the carries into a new unary cell. A single step from
+1022 to 1023 comes within 0.11 mV of its settled level in 40 ns, so the
+shortfall of 0.28 mV at code 1023 builds up over the run. About 0.28 LSB of
+the transient dnl_a at tt is therefore the bench's and not the DAC's, and
+the row's figures are pessimistic by that much.
+
+5.6 Planted faults
+------------------
+
+Each planted fault is aimed at the shortest bench that shows it. The DAC's
+16-unit cell at the 8-unit width failed ``dnl_a``, which reran all 20
+transient samples of ``dac_linearity``. It now fails ``sndr`` through the
+``model`` bench, whose DAC table comes from the same schematic at each
+corner, so it costs three characterisations in place of twenty samples.
+The bias fault fails ``sndr`` through the same bench, which no longer holds
+a whole-channel run. The controller fault fails ``logic_bench`` and the
+track-and-hold's drawing fault fails LVS, both as before.

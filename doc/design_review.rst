@@ -7,10 +7,11 @@ geode-probe design review findings
 
 The findings below come from the design review of the channel's plan, from
 a second set of cases raised against the plan and the specification (R rows),
-from the review of the plan's revision after the first cut (V rows) and from
-the first cut's own figures at every corner (F rows). The table
-keeps every finding with its severity, the fix taken and the test or run that
-covers it in this project.
+from the review of the plan's revision after the first cut (V rows), from
+the first cut's own figures at every corner (F rows) and from the review of
+the drawn core and of the range B revision (D rows, numbered as in that
+review). The table keeps every finding with its severity, the fix taken and
+the test or run that covers it in this project.
 
 .. list-table::
    :header-rows: 1
@@ -223,3 +224,8 @@ covers it in this project.
      - minor
      - Comment corrected.
      - Read in ``circuits/geode_buffer.sp``.
+   * - D8
+     - The CI budget had no slack. 240 CPU minutes is both 8 x 30 and 2 x 120, while the build, the drawing and the characterisation run in series, and a full run took 67 to 74 minutes on 8 cores.
+     - minor
+     - CI is budgeted at 30 minutes on 8 cores and 180 CPU minutes. DC records visit their levels in order of code, the comparator benches find their trips in fewer transients, the model and its agreement with the transistors are two benches, and each fault is aimed at the shortest bench that shows it. The DAC's linearity bench stays a transient, because a DC sweep of its codes did not converge without gmin stepping, and the budget is still missed.
+     - The closing line of ``.ci/run``, which prints its wall time and its children's CPU minutes. The miss stands in ``signoff/pending``.

@@ -44,9 +44,12 @@ that every bench and the co-simulation wrapper take from
 
 The real-number model in `model/` carries the buffer's gain, shift, cubic
 term and pole, the track-and-hold's pedestal and kT/C, the comparator's trip
-curve and the DAC's 1024 levels, each taken at the same corner by the
-`model` bench from the extracted drawings, and the noise of each block as an
-estimate from `.noise`. The controller is verified through the model by the
+curve and the DAC's 1024 levels, each taken at the same corner from the
+extracted drawings, and the noise of each block as an estimate from
+`.noise`. The `model` bench characterises the blocks and runs the model's
+records, and the `agreement` bench does the same beside a co-simulated
+transistor record at the range ends and midscale, so that the model is held
+against the transistors at every corner. The controller is verified through the model by the
 `logic` bench and a reset test in Icarus, and goes through the PDK's stock
 OpenROAD flow (`flow/`). The datasheet is `doc/datasheet.rst`.
 
@@ -119,10 +122,12 @@ make crossed                                           # block benches at crosse
 
 `make capture` builds the controller for co-simulation and the drawn blocks,
 and runs the whole channel at tt, printing the SNDR, the largest fit error,
-the power and the CPU seconds a trigger. `.ci/run` installs what it uses,
-builds everything, runs the controller's bench and reset test, the measurement tests
-and `signoff run` on every configuration in `signoff/`, and prints
-`signoff/pending` and the time of the whole run. `make crossed` runs the
+the power and the CPU seconds a trigger. It takes about 13 minutes on one
+core. `.ci/run` installs what it uses, builds everything, runs the
+controller's bench and reset test, the measurement tests and `signoff run`
+on every configuration in `signoff/`, and prints `signoff/pending`, the wall
+time of the whole run and the CPU minutes of its children. CI is budgeted at
+30 minutes on 8 cores and 180 CPU minutes. `make crossed` runs the
 block benches at the crossed corners of `signoff/crossed/crossed_corners.toml`,
 whose results are kept in `doc/design_notes.rst`. The datasheet's plots
 are drawn by `doc/plot_datasheet.py` (it needs matplotlib) and its tables
