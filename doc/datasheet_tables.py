@@ -69,6 +69,8 @@ def source(config, spec):
     bench = spec["figure"].split(".")[0]
     if bench == "model":
         return "model"
+    if bench == "agreement":
+        return "model, transistors"
     if bench == "logic":
         return "logic simulation"
     if bench == "flow":

@@ -673,7 +673,13 @@ a code, but the fallbacks returned further on, and from code 11 in range B.
 Newton in the sweep slows with distance from its start: codes 160 to 191
 took 391 iterations from an exact start at 160 and 12,904 from code 0. Even
 a 1 nV step of vofs after a converged point failed to converge within
-10,000 iterations, so the cause lies in the DAC's analog part and was not
+10,000 iterations in one trial, while a sweep of vofs alone in 1 uV steps
+from a converged point needed no fallback in another. A sweep of codes 0 to
+8 in steps of a quarter code fell back at 30 of its 33 points, at points
+whose code had not changed as well, which points at the sweep's predictor.
+ngspice starts each point of a DC sweep from the two previous solutions
+extrapolated, so a device whose voltages jumped at one code is guessed
+past its new level at the next. No option that turns the predictor off was
 found. The row's bench therefore stays a transient, and the CI budget is
 missed by its cost.
 
@@ -702,3 +708,96 @@ corner, so it costs three characterisations in place of twenty samples.
 The bias fault fails ``sndr`` through the same bench, which no longer holds
 a whole-channel run. The controller fault fails ``logic_bench`` and the
 track-and-hold's drawing fault fails LVS, both as before.
+
+5.7 CPU time of each bench
+--------------------------
+
+The table below gives the CPU seconds of each bench's runs at each corner,
+both temperatures added where the rows name both, before and after this
+work. The figures before come from ``signoff run signoff/geode.toml`` on
+commit 44d1d0c, stopped once the channel records and five DAC samples had
+ended, and ``signoff sim`` of the remaining benches on the same commit. The
+figures after come from the ``.ci/run`` of commit bf427b8 on a clean clone.
+Each is the user and system time of the run's processes, read from
+``/proc`` once a second, on 2026-12-20 with the machine shared.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - Mismatch samples
+   * - ``agreement``
+     - none / 408
+     - none / 424
+     - none / 424
+     - -
+   * - ``channel_dc_a``
+     - 361 / 253
+     - 354 / 267
+     - 390 / 337
+     - -
+   * - ``channel_dc_b``
+     - 343 / 237
+     - 349 / 239
+     - 397 / 287
+     - -
+   * - ``channel_sine``
+     - 767 / 646
+     - 758 / 628
+     - 754 / 906
+     - -
+   * - ``comp_decision``
+     - 683 / 425
+     - 658 / 375
+     - 646 / 351
+     - -
+   * - ``comp_offset``
+     - 569 / 105
+     - 516 / 84
+     - 585 / 119
+     - 290 a run (2 runs) / 73 a run (20 runs)
+   * - ``dac_linearity``
+     - -
+     - -
+     - -
+     - about 500 a run (5 runs) / 335 a run (20 runs)
+   * - ``dac_settle``
+     - 44 / 49
+     - 39 / 61
+     - 46 / 52
+     - -
+   * - ``dac_window``
+     - 10 / 9
+     - 4 / 7
+     - 6 / 5
+     - -
+   * - ``frontend_ac``
+     - 11 / 7
+     - 8 / 9
+     - 6 / 7
+     - -
+   * - ``frontend_linearity``
+     - 53 / 49
+     - 56 / 53
+     - 56 / 50
+     - -
+   * - ``frontend_step``
+     - 265 / 242
+     - 263 / 243
+     - 266 / 251
+     - -
+   * - ``model``
+     - 793 / 263
+     - 840 / 279
+     - 796 / 223
+     - -
+
+The planted faults reran 861 s of the ``model`` bench for the DAC fault and
+811 s for the bias fault in the run after, in place of 20 DAC samples and a
+model bench that held a whole-channel record before (about 10,000 s and
+2,400 s, estimated from the runs above and not run). The whole ``.ci/run``
+took 48 min 30 s and 319.7 CPU minutes, against 67 to 74 minutes before,
+and ``dac_linearity`` alone used 112 of those CPU minutes.
