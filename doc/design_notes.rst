@@ -198,6 +198,24 @@ Ron, still holds bw_b near 443 MHz. A wider follower (200 um) or a lower
 overdrive of the PMOS follower (90 um) each moved bw_b by less than 20 MHz in
 the same deck, and removing the drain's decoupling capacitor lowered it.
 
+**Bandwidth under the channel's loads.** ``frontend_ac`` first loaded held
+with the comparator alone and drove ref from a source 0.45 V above the
+probe. With the channel as instanced (8 fF on fe, 4 fF on held, 15 fF on
+ref, the DAC at the code that balances held) bw_a fell from 505.4 to
+496.9 MHz at the top of range A at ss_cold and 85 C. At that point the
+probe-to-pfollow pole was 761 MHz, pfollow to fe 690 MHz and fe to held
+2.57 GHz, and the NMOS follower ran at 312 uA with a gm/Id near 8.6. The
+sink was raised from 34 to 37 units (370 uA), which gives 507.2 MHz in the
+same deck (``signoff sim`` on 2026-12-21) for about 0.15 mW more at tt and moves the shift down by about
+10 mV. Deleting either well's extracted capacitance (42 fF of the PMOS
+follower's n-well on pfollow, 43 fF of the p-well over deep n-well on fe)
+gave 529 and 517 MHz in a copy of the extracted netlist, but neither well
+can shrink without a new floorplan of the followers. ``frontend_ac`` sets
+the balancing code from a straight line through the DAC's levels at codes
+0 and 1023, which leaves ref within 2 mV of held. Its 40 points a decade
+agree with 200 a decade within 0.02 MHz, and reltol 1e-5 gave the same
+figures as the default.
+
 2.2 Track-and-hold
 ------------------
 

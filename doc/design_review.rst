@@ -229,3 +229,8 @@ the test or run that covers it in this project.
      - minor
      - CI is budgeted at 30 minutes on 8 cores and 180 CPU minutes. DC records visit their levels in order of code, the comparator benches find their trips in fewer transients, the model and its agreement with the transistors are two benches, and each fault is aimed at the shortest bench that shows it. The DAC's linearity bench stays a transient, because a DC sweep of its codes did not converge without gmin stepping, and the budget is still missed.
      - The closing line of ``.ci/run``, which prints its wall time and its children's CPU minutes. The miss stands in ``signoff/pending``.
+   * - D9
+     - ``frontend_ac`` left out the channel's wire loads and drove ref from a source, so bw_a read 505 MHz where the channel gives 497 MHz.
+     - major
+     - The bench instances ``geode_channel`` with the DAC at the balancing code. The sink carries 370 uA.
+     - bw_a at every corner and both temperatures.

@@ -157,8 +157,8 @@ mcon [expr {$dnw_tap - 0.085}] [expr {0.6 - $dnw_y}] [expr {$dnw_tap + 0.085}] [
 
 # sink cascode and sink beside it
 fet XMNK n 44.4 0 10 0.5 8 {s e w}
-set sink_x [expr {44.4 + [dev XMNK gx] + 1.5 + 34 * 1.29 / 2.0 + 0.67}]
-fet XMNS n $sink_x 0 10 1 34 {s e w}
+set sink_x [expr {44.4 + [dev XMNK gx] + 1.5 + 37 * 1.29 / 2.0 + 0.67}]
+fet XMNS n $sink_x 0 10 1 37 {s e w}
 set sink_left  [expr {$sink_x - [dev XMNS gx]}]
 set sink_right [expr {$sink_x + [dev XMNS gx]}]
 
@@ -191,7 +191,7 @@ ringvia XMNF 1 -1.5 -0.4
 # nmid: XMNK source, XMNS drain
 # ------------------------------------------------------------------------------
 
-strap XMNK 0 3.4 4.7 "" [expr {[column XMNS 33] + 0.2}]
+strap XMNK 0 3.4 4.7 "" [expr {[column XMNS 37] + 0.2}]
 strap XMNS 1 0.3 4.7 [expr {[column XMNK 8] - 0.2}]
 
 # ------------------------------------------------------------------------------
