@@ -206,15 +206,21 @@ ref, the DAC at the code that balances held) bw_a fell from 505.4 to
 probe-to-pfollow pole was 761 MHz, pfollow to fe 690 MHz and fe to held
 2.57 GHz, and the NMOS follower ran at 312 uA with a gm/Id near 8.6. The
 sink was raised from 34 to 37 units (370 uA), which gives 507.2 MHz in the
-same deck (``signoff sim`` on 2026-12-21) for about 0.15 mW more at tt and moves the shift down by about
-10 mV. Deleting either well's extracted capacitance (42 fF of the PMOS
-follower's n-well on pfollow, 43 fF of the p-well over deep n-well on fe)
-gave 529 and 517 MHz in a copy of the extracted netlist, but neither well
-can shrink without a new floorplan of the followers. ``frontend_ac`` sets
-the balancing code from a straight line through the DAC's levels at codes
-0 and 1023, which leaves ref within 2 mV of held. Its 40 points a decade
-agree with 200 a decade within 0.02 MHz, and reltol 1e-5 gave the same
-figures as the default.
+same deck (``signoff sim`` on 2026-12-21), moves the shift down by about
+10 mV and raises the power at tt from 5.71 to 5.86 mW (``channel_sine``).
+In the same runs the listed misses moved as follows: bw_b from 438.5 to
+441.2 MHz, ``frontend_linearity`` from 13.3 to 14.0 codes and dc_b from 13.5
+to 14 codes (both at ff_hot), and the buffer alone into 150 fF from 574 to
+572.2 MHz. step_settle went from 0.47 to 0.68 mV, still met. Deleting
+either well's extracted capacitance (42 fF of the PMOS follower's n-well on
+pfollow, 43 fF of the p-well over deep n-well on fe) gave 529 and 517 MHz
+in a copy of the extracted netlist, but neither well can shrink without a
+new floorplan of the followers. ``frontend_ac`` sets the balancing code
+from a straight line through the DAC's levels at codes 0 and 1023, which
+leaves ref within 2 mV of held. Its 40 points a decade agree with 200 a
+decade within 0.02 MHz, and reltol 1e-5 gave the same figures as the
+default. The deck takes about 75 CPU seconds a run in place of 10, because
+each operating point of the whole channel needs gmin stepping.
 
 2.2 Track-and-hold
 ------------------
@@ -295,7 +301,7 @@ closes the row. It is still missed.
 
 The block benches were run once at crossed corners, outside CI, with
 ``make crossed`` (``signoff run signoff/crossed/crossed_corners.toml`` on
-2026-12-20, drawn blocks extracted, 809 s). The locked corners of
+2026-12-21, drawn blocks extracted, 583 s on 8 cores). The locked corners of
 ``signoff/geode.limits.toml`` are unchanged. The table below lists every
 figure of that run.
 
@@ -309,70 +315,68 @@ figure of that run.
      - ss, low res and cap, -40 C
      - ff, high res and cap, 85 C
    * - bw_a (at least 500 MHz)
-     - 505.4
+     - 507.2
      - 610.7
-     - 936.0
-     - 800.6
-     - 575.2
+     - 941.9
+     - 808.2
+     - 577.2
    * - bw_b (at least 500 MHz)
-     - **442.5**
-     - 502.9
-     - 822.0
-     - 811.6
-     - **445.3**
+     - **441.2**
+     - **498.9**
+     - 822.9
+     - 815.8
+     - **443.2**
    * - step_settle (at most 1 mV)
-     - 0.14
-     - 0.46
-     - 0.25
-     - 0.34
-     - 0.15
+     - 0.28
+     - 0.71
+     - 0.35
+     - 0.42
+     - 0.24
    * - frontend_linearity (at most 1 code)
-     - **6.92**
-     - **8.81**
-     - **7.30**
-     - **5.64**
-     - **12.88**
+     - **7.41**
+     - **9.47**
+     - **7.67**
+     - **5.70**
+     - **13.56**
    * - decision (at most 3 ns)
-     - 1.95
-     - 1.68
-     - 1.18
-     - 1.56
-     - 1.54
+     - 2.01
+     - 1.76
+     - 1.20
+     - 1.59
+     - 1.57
    * - preamp_recovery (at most 0.2 mV)
-     - **1.85**
-     - **0.75**
-     - **0.40**
-     - **0.32**
-     - **0.61**
-   * - comp_bow (at most 0.3 code)
-     - **1.42**
-     - 0.05
-     - 0.07
+     - **1.58**
      - 0.03
-     - 0.02
+     - 0.15
+     - 0.17
+     - 0.19
+   * - comp_bow (at most 0.3 code)
+     - 0.07
+     - 0.08
+     - 0.07
+     - 0.08
+     - 0.04
    * - dac_settle (at most 0.25 LSB)
-     - **4.31**
-     - **2.60**
-     - **3.12**
-     - **2.64**
-     - **3.37**
+     - **4.36**
+     - **2.95**
+     - **2.90**
+     - **2.28**
+     - **3.43**
    * - DAC span, range A and B (V)
      - 0.893, 0.890
-     - 0.895, 0.893
+     - 0.895, 0.894
      - 0.903, 0.903
-     - 0.899, 0.898
+     - 0.899, 0.897
      - 0.897, 0.896
 
 Every block kept working at every crossed corner: no run failed, and every
 trip was bracketed. The misses in bold are the rows that also miss at the
-locked corners, with one new case. The comparator's trip at ss, 4.5 V and
-85 C jumps by 1.5 mV at the top of range B's held levels (1.08 V), which
-bows range B by 1.42 codes. That case is kept by running ``comp_bow`` at
--40 C and 85 C at every locked corner, where ss_cold at 85 C is the same
-crossing, and it stands in ``signoff/pending``. Slow transistors at 85 C
-and fast transistors with high-resistance poly give the lowest bandwidth in
-range B (442.5 and 445.3 MHz), both below the 500 MHz row and both from the
-NMOS follower's pole at the bottom of range B.
+locked corners. Slow transistors at 85 C and fast transistors with
+high-resistance poly give the lowest bandwidth in range B (441.2 and
+443.2 MHz), and fast transistors at 4.5 V and 85 C give 498.9 MHz, all
+below the 500 MHz row and all from the NMOS follower's pole at the bottom of
+range B. ``comp_bow`` is run at -40 C and 85 C at every locked corner, so
+that ss_cold at 85 C holds the crossing of the first column.
 
 
 4. Model, controller and flow
