@@ -3,8 +3,8 @@
 * ==============================================================================
 
 * window centres, the midpoint of each range's held ends at tt (frontend_linearity)
-.param vofs_a = 2.184
-.param vofs_b = 0.734
+.param vofs_a = 2.176
+.param vofs_b = 0.727
 
 * Every comparison is made t_compare after the strobe's rising edge, so that
 * ref and the preamplifier recover from the held input's last move. The

@@ -225,8 +225,8 @@ a source that does not track res_high_po moves the span by the same
 fraction as its error.
 
 vofs sets the DAC level at code 512 and must be a static source of 50 ohm
-or less. It is set from the held range ends at tt, to 2.184 V for range A
-and 0.734 V for range B, which leaves the net shift's drift over corners
+or less. It is set from the held range ends at tt, to 2.176 V for range A
+and 0.727 V for range B, which leaves the net shift's drift over corners
 inside the DAC's window.
 
 10. Calibration

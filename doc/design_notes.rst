@@ -208,6 +208,8 @@ probe-to-pfollow pole was 761 MHz, pfollow to fe 690 MHz and fe to held
 sink was raised from 34 to 37 units (370 uA), which gives 507.2 MHz in the
 same deck (``signoff sim`` on 2026-12-21), moves the shift down by about
 10 mV and raises the power at tt from 5.71 to 5.86 mW (``channel_sine``).
+vofs was re-set to the new midpoints of the held range ends at tt, 2.176 V
+for range A and 0.727 V for range B (``frontend_linearity`` at 27 C).
 In the same runs the listed misses moved as follows: bw_b from 438.5 to
 441.2 MHz, ``frontend_linearity`` from 13.3 to 14.0 codes and dc_b from 13.5
 to 14 codes (both at ff_hot), and the buffer alone into 150 fF from 574 to
