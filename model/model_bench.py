@@ -58,25 +58,30 @@ def bench_volts(name):
 # Decks
 # ------------------------------------------------------------------------------
 
-def expand(path):
+def expand(path, root):
     """Lines of a deck with the project's includes written in place."""
     include = re.compile(r"^\.include\s+\$ROOT/(\S+)")
     lines = []
     for line in path.read_text().splitlines():
         match = include.match(line)
         if not match:
-            lines.append(line.replace("$ROOT", str(ROOT)))
+            lines.append(line.replace("$ROOT", root))
             continue
         target = ROOT / match.group(1)
         if target.parent.name == "circuits" and target.stem in CELLS:
             continue
-        lines.extend(expand(target))
+        lines.extend(expand(target, root))
     return lines
 
 
 def compose(name, folder):
     """Deck with the corner's header and the cells' netlist in place of its own."""
-    source = expand(ROOT / "benches" / f"{name}.sp")
+    # ngspice lowers the case of a d_cosim model's sim_args, so the project is
+    # named relative to the run folder, which lies below it.
+    root = os.path.relpath(ROOT, folder)
+    if root != root.lower():
+        raise BenchError(f"{folder}: the project's path from here, {root}, has capitals")
+    source = expand(ROOT / "benches" / f"{name}.sp", root)
     lines = [source[0], f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}"]
     lines.extend(source[1:])

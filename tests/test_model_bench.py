@@ -118,6 +118,38 @@ def test_transistor_deck_visits_the_same_levels():
     assert f"$ROOT/{model_bench.CONTROLLER}" in deck
 
 
+def write_cosim_deck(root):
+    (root / "benches").mkdir(parents=True)
+    (root / "benches" / "cosim.sp").write_text(
+        "cosim -- controller path\n"
+        '.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/run.vvp"]\n')
+
+
+def test_controller_path_survives_lower_case(tmp_path, monkeypatch):
+    # ngspice lowers the case of sim_args, so the path must have no capitals
+    root = tmp_path / "Project"
+    write_cosim_deck(root)
+    monkeypatch.setattr(model_bench, "ROOT", root)
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.sp")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    folder = root / "build" / "Spec" / "Run"
+    text = model_bench.compose("cosim", folder).read_text()
+    path = text.split('sim_args=["')[1].split('"]')[0]
+    assert path == path.lower()
+    assert (folder / path).resolve() == root / "build" / "cosim" / "run.vvp"
+
+
+def test_controller_path_with_capitals_is_refused(tmp_path, monkeypatch):
+    # a run folder beside the project reaches it through its capitalised name
+    root = tmp_path / "Project"
+    write_cosim_deck(root)
+    monkeypatch.setattr(model_bench, "ROOT", root)
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.sp")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    with pytest.raises(BenchError):
+        model_bench.compose("cosim", tmp_path / "run")
+
+
 def test_make_all_builds_the_agreement_controller():
     # dry run, every command printed and none executed
     plan = subprocess.run(["make", "-n", "-B", "all"], cwd=model_bench.ROOT, capture_output=True,
