@@ -79,9 +79,9 @@ XCDROP ndrain vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XMNF   ndrain pfollow fe fe sky130_fd_pr__nfet_g5v0d10v5 w=160 l=1 nf=16
 + ad=48 as=54 pd=169.6 ps=190.8
 
-* Sink, 37 units for 370 uA, low Vov for fe down to 0.4 V. At 340 uA the
-* follower's pole at fe, under the channel's loads on fe and held, left bw_a
-* at 497 MHz at the top of range A at ss, 4.5 V and 85 C.
+* Sink, 37 units for 370 uA, low Vov for fe down to 0.4 V. Its current sets
+* the follower's pole at fe, which under the channel's loads on fe and held
+* holds bw_a at the top of range A at ss, 4.5 V and 85 C.
 XMNS   nmid ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=370 l=1 nf=37
 + ad=114 as=114 pd=402.8 ps=402.8
 
