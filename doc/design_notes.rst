@@ -407,7 +407,16 @@ again, so the deck named a file that only an earlier build had left. Hand
 runs passed on that leftover file, and the first CI run on a clean clone
 found no controller. d_cosim only warned, and the record stopped with
 "record did not finish", which failed the bench at every corner. The deck
-now names the controller in its own run folder, where the bench compiles it.
+then named the controller in its own run folder, where the bench compiled it.
+
+**Controller path in lower case.** ngspice lowers the case of a d_cosim
+model's sim_args. The agreement's transistor deck named the controller that
+``make all`` builds by its absolute path, and in a clone whose path has
+capitals it found no controller and stopped with "record did not finish" at
+every corner (``.ci/run`` of add8823 in such a clone, 2026-12-21). The model
+bench now names the controller relative to the run folder, which lies below
+the project, and refuses a path with capitals. The channel benches were not
+affected, because signoff copies their controller into each run folder.
 
 **Preamplifier noise on the schematic.** Taken on the schematic, the
 preamplifier's noise referred to held was 0.34 mV at tt and 0.41 mV at
