@@ -118,20 +118,21 @@ def test_transistor_deck_visits_the_same_levels():
     assert f"$ROOT/{model_bench.CONTROLLER}" in deck
 
 
-def write_cosim_deck(root):
+def cosim_project(root, monkeypatch):
+    """A project at root holding one deck with a co-simulated controller."""
     (root / "benches").mkdir(parents=True)
     (root / "benches" / "cosim.sp").write_text(
         "cosim -- controller path\n"
         '.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/run.vvp"]\n')
+    monkeypatch.setattr(model_bench, "ROOT", root)
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.sp")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
 
 
 def test_controller_path_survives_lower_case(tmp_path, monkeypatch):
     # ngspice lowers the case of sim_args, so the path must have no capitals
     root = tmp_path / "Project"
-    write_cosim_deck(root)
-    monkeypatch.setattr(model_bench, "ROOT", root)
-    monkeypatch.setenv("SIGNOFF_HEADER", "header.sp")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    cosim_project(root, monkeypatch)
     folder = root / "build" / "Spec" / "Run"
     text = model_bench.compose("cosim", folder).read_text()
     path = text.split('sim_args=["')[1].split('"]')[0]
@@ -141,11 +142,7 @@ def test_controller_path_survives_lower_case(tmp_path, monkeypatch):
 
 def test_controller_path_with_capitals_is_refused(tmp_path, monkeypatch):
     # a run folder beside the project reaches it through its capitalised name
-    root = tmp_path / "Project"
-    write_cosim_deck(root)
-    monkeypatch.setattr(model_bench, "ROOT", root)
-    monkeypatch.setenv("SIGNOFF_HEADER", "header.sp")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    cosim_project(tmp_path / "Project", monkeypatch)
     with pytest.raises(BenchError):
         model_bench.compose("cosim", tmp_path / "run")
 
