@@ -13,11 +13,12 @@ XMDIODE ib_comp ib_comp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1
 + ad=3 as=3 pd=11.2 ps=11.2
 * low Vov keeps the tail in saturation at a common mode of 2.6 V and 4.5 V
 
-* Gate line decoupled to vdd, with a short resistor. The tail's Cgd kicks
-* this line when a held step moves the common source, and a 40 kOhm filter
-* held that kick past the comparison, shifting the trip by 1.9 mV at ss_cold.
+* Gate line decoupled to vdd through a short resistor. A held step moves the
+* common source, which kicks this line through the tail's Cgd and ref through
+* the ref device. About 340 fF lets the tail current recover through the hold
+* at ref's pace, so that their pulls on pre_tail, and through it on held, cancel.
 XRGATE ib_comp bias_gate vss sky130_fd_pr__res_high_po w=0.35 l=4
-XCGATE bias_gate vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCGATE bias_gate vdd sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
 * ------------------------------------------------------------------------------
 * Preamplifier

@@ -269,6 +269,33 @@ while clk is low. With the drawn comparator the trip shift fell to 0.06 to
 less than 0.1 ns. At ss_cold and 85 C a -0.3 V step still moves the trip by
 1.5 to 1.6 mV, which stays listed.
 
+**Held pulled during the hold.** A 300 mV probe step moves the
+preamplifier's common source by up to about 270 mV while the T/H tracks. That
+kicks ref by 10 to 16 mV through the ref device and bias_gate by about 4.6 mV
+through the tail's Cgd. Both recover after the strobe, ref with a time
+constant near 3.5 ns and the tail's gate line near 18 ns, and pre_tail
+follows them. About a quarter of pre_tail's move reaches held through the
+held device's gate capacitance. ``frontend_step``, with the channel's loads
+and held read at the comparison, gave 1.19 to 2.09 mV at the six corner runs.
+The step bench that passed read held 1.9 ns into the hold with ref from a
+source. On the schematic comparator in the extracted channel (tt, 85 C,
+range A 1.4 to 1.7 V), held moved -1.06 mV, -1.91 mV with bias_gate held by
+1 nF and +0.83 mV with ref held by 50 pF, so ref's recovery was the larger
+pull and the tail's recovery cancelled part of it. Removing the gate line's
+resistor changed nothing (-1.00 mV). A smaller input pair (20/0.8 or 24/0.6
+in place of 32/0.8) met the row, but with the drawn comparator the 1 mV
+decision of ``comp_alone`` failed at ff_hot and the trip shift rose to 0.26
+to 0.84 mV at tt and ff_hot. The comparator's memory, about 1.0 mV at ff_hot
+and a common mode of 0.3 V, leaves those rows a margin of a few tens of uV.
+The gate line's capacitor is now 13 by 13 um (about 340 fF, from 800 fF), so
+the tail current recovers at about ref's pace and its pull cancels ref's.
+With 290 fF the cancellation ran over at ff_hot and the 1 mV decision of
+``comp_alone`` failed again. At 340 fF held is within 0.67 mV of its settled
+value in range A and at the top of range B at every corner and temperature
+(signoff sim of ``frontend_step``). The rising step from the bottom of range
+B still gives up to 1.07 mV at ss_cold and 85 C, from the buffer's bias
+lines, which stays listed.
+
 2.4 DAC
 -------
 

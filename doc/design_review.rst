@@ -234,3 +234,8 @@ the test or run that covers it in this project.
      - major
      - The bench instances ``geode_channel`` with the DAC at the balancing code. The sink carries 370 uA.
      - bw_a at every corner and both temperatures.
+   * - D10
+     - ``frontend_step`` read held 1.9 ns into the hold, missing a 2.1 mV drift before the comparison.
+     - serious
+     - Held read at the comparison in the channel. The tail's gate line has 340 fF.
+     - ``frontend_step``, eight steps, every corner.

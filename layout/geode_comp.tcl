@@ -17,7 +17,7 @@ array set size {
     cascode    {w 20   l 0.5  nf 4}
     load       {w 1    l 28}
     gate_res   {w 0.35 l 4}
-    gate_cap   {w 20   l 20}
+    gate_cap   {w 13   l 13}
     clock_p    {w 4    l 0.5  nf 1}
     clock_n    {w 2    l 0.5  nf 1}
     switch     {w 4    l 0.5  nf 2}
