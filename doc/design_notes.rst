@@ -328,11 +328,11 @@ closes the row. It is still missed.
 3. Crossed corners
 ==================
 
-The block benches were run once at crossed corners, outside CI, with
-``make crossed`` (``signoff run signoff/crossed/crossed_corners.toml`` on
-2026-12-21, drawn blocks extracted, 583 s on 8 cores). The locked corners of
-``signoff/geode.limits.toml`` are unchanged. The table below lists every
-figure of that run.
+The block benches were run once at crossed corners, outside CI, with ``make
+crossed`` (``signoff run signoff/crossed/crossed_corners.toml`` on
+2026-12-21 at commit eadd249, drawn blocks extracted, 429 s on 8 cores). The
+locked corners of ``signoff/geode.limits.toml`` are unchanged. The table
+below lists every figure of that run.
 
 .. list-table::
    :header-rows: 1
@@ -344,68 +344,72 @@ figure of that run.
      - ss, low res and cap, -40 C
      - ff, high res and cap, 85 C
    * - bw_a (at least 500 MHz)
-     - 507.2
-     - 610.7
-     - 941.9
-     - 808.2
-     - 577.2
+     - 506.5
+     - 609.7
+     - 940.7
+     - 807.0
+     - 576.6
    * - bw_b (at least 500 MHz)
-     - **441.2**
-     - **498.9**
-     - 822.9
-     - 815.8
-     - **443.2**
+     - **440.8**
+     - **498.3**
+     - 821.9
+     - 814.9
+     - **442.8**
    * - step_settle (at most 1 mV)
-     - 0.28
-     - 0.71
-     - 0.35
-     - 0.42
-     - 0.24
+     - **1.07**
+     - 0.98
+     - 0.67
+     - 0.39
+     - **1.36**
    * - frontend_linearity (at most 1 code)
-     - **7.41**
+     - **7.40**
      - **9.47**
-     - **7.67**
-     - **5.70**
+     - **7.69**
+     - **5.71**
      - **13.56**
    * - decision (at most 3 ns)
-     - 2.01
+     - 2.02
      - 1.76
-     - 1.20
+     - 1.21
      - 1.59
-     - 1.57
+     - 1.59
    * - preamp_recovery (at most 0.2 mV)
-     - **1.58**
-     - 0.03
-     - 0.15
-     - 0.17
-     - 0.19
+     - **1.54**
+     - 0.06
+     - 0.06
+     - 0.04
+     - **0.26**
    * - comp_bow (at most 0.3 code)
-     - 0.07
+     - 0.08
      - 0.08
      - 0.07
      - 0.08
      - 0.04
    * - dac_settle (at most 0.25 LSB)
-     - **4.36**
-     - **2.95**
-     - **2.90**
-     - **2.28**
-     - **3.43**
+     - **4.80**
+     - **2.94**
+     - **2.89**
+     - **2.31**
+     - **3.75**
    * - DAC span, range A and B (V)
-     - 0.893, 0.890
-     - 0.895, 0.894
+     - 0.893, 0.889
+     - 0.895, 0.893
      - 0.903, 0.903
      - 0.899, 0.897
      - 0.897, 0.896
 
 Every block kept working at every crossed corner: no run failed, and every
 trip was bracketed. The misses in bold are the rows that also miss at the
-locked corners. Slow transistors at 85 C and fast transistors with
-high-resistance poly give the lowest bandwidth in range B (441.2 and
-443.2 MHz), and fast transistors at 4.5 V and 85 C give 498.9 MHz, all
-below the 500 MHz row and all from the NMOS follower's pole at the bottom of
-range B. ``comp_bow`` is run at -40 C and 85 C at every locked corner, so
-that ss_cold at 85 C holds the crossing of the first column.
+locked corners, except preamp_recovery with fast transistors and
+high-resistance poly (0.26 mV), which misses at a crossed corner only. Slow
+transistors at 85 C and fast transistors with high-resistance poly give the
+lowest bandwidth in range B (440.8 and 442.8 MHz), and fast transistors at
+4.5 V and 85 C give 498.3 MHz, all below the 500 MHz row and all from the
+NMOS follower's pole at the bottom of range B. Both step_settle misses come
+from the rising step at the bottom of range B (the buffer's gate lines).
+Range A and the top of range B stay within 0.78 mV. ``comp_bow`` is run at
+-40 C and 85 C at every locked corner, so that ss_cold at 85 C holds the
+crossing of the first column.
 
 
 4. Model, controller and flow
