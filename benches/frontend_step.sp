@@ -84,20 +84,20 @@ let second[7] = 0.3
 let centres = vector(2)
 let centres[0] = $&centre_a
 let centres[1] = $&centre_b
-let error    = vector(8)
-let pedestal = vector(8)
-let codes    = vector(8)
-let held_end = vector(8)
-let centre   = 0
-let code_lo  = 0
-let code_hi  = 0
-let code_now = 0
-let start    = 0
-let level    = 0
+let error     = vector(8)
+let pedestal  = vector(8)
+let codes     = vector(8)
+let held_end  = vector(8)
+let centre    = 0
+let code_lo   = 0
+let code_hi   = 0
+let code_now  = 0
+let start     = 0
+let level     = 0
 let step_held = 0
-let range = 0
-let run = 0
-let k = 0
+let range     = 0
+let run       = 0
+let k         = 0
 
 * held is read just before the comparison, fe just before the strobe
 let edge_time  = 3e-9

@@ -213,7 +213,8 @@ for range A and 0.727 V for range B (``frontend_linearity`` at 27 C).
 In the same runs the listed misses moved as follows: bw_b from 438.5 to
 441.2 MHz, ``frontend_linearity`` from 13.3 to 14.0 codes and dc_b from 13.5
 to 14 codes (both at ff_hot), and the buffer alone into 150 fF from 574 to
-572.2 MHz. step_settle went from 0.47 to 0.68 mV, still met. Deleting
+572.2 MHz. step_settle, on the step bench of that time, went from 0.47 to
+0.68 mV. Deleting
 either well's extracted capacitance (42 fF of the PMOS follower's n-well on
 pfollow, 43 fF of the p-well over deep n-well on fe) gave 529 and 517 MHz
 in a copy of the extracted netlist, but neither well can shrink without a
