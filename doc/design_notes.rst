@@ -284,7 +284,7 @@ range A 1.4 to 1.7 V), held moved -1.06 mV, -1.91 mV with bias_gate held by
 1 nF and +0.83 mV with ref held by 50 pF, so ref's recovery was the larger
 pull and the tail's recovery cancelled part of it. Removing the gate line's
 resistor changed nothing (-1.00 mV). A smaller input pair (20/0.8 or 24/0.6
-in place of 32/0.8) met the row, but with the drawn comparator the 1 mV
+in place of 32/0.8) met the row on the schematic comparator, but drawn, the 1 mV
 decision of ``comp_alone`` failed at ff_hot and the trip shift rose to 0.26
 to 0.84 mV at tt and ff_hot. The comparator's memory, about 1.0 mV at ff_hot
 and a common mode of 0.3 V, leaves those rows a margin of a few tens of uV.
