@@ -294,8 +294,9 @@ With 290 fF the cancellation ran over at ff_hot and the 1 mV decision of
 ``comp_alone`` failed again. At 340 fF held is within 0.67 mV of its settled
 value in range A and at the top of range B at every corner and temperature
 (signoff sim of ``frontend_step``). The rising step from the bottom of range
-B still gives up to 1.07 mV at ss_cold and 85 C, from the buffer's bias
-lines, which stays listed.
+B still gives up to 1.07 mV at ss_cold and 85 C, where fe itself is still
+0.77 mV short of its final value at the strobe (tt, 85 C), which stays
+listed.
 
 2.4 DAC
 -------
@@ -407,7 +408,7 @@ transistors at 85 C and fast transistors with high-resistance poly give the
 lowest bandwidth in range B (440.8 and 442.8 MHz), and fast transistors at
 4.5 V and 85 C give 498.3 MHz, all below the 500 MHz row and all from the
 NMOS follower's pole at the bottom of range B. Both step_settle misses come
-from the rising step at the bottom of range B (the buffer's gate lines).
+from the rising step at the bottom of range B.
 Range A and the top of range B stay within 0.78 mV. ``comp_bow`` is run at
 -40 C and 85 C at every locked corner, so that ss_cold at 85 C holds the
 crossing of the first column.
