@@ -24,10 +24,12 @@ XMPM   nref pgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1
 XMND   nref nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1
 + ad=6 as=6 pd=21.2 ps=21.2
 
-* The sink gate line moves fe 1.35 mV per mV, and a step pushes charge into it
-* through the sink's Cgd, so it carries the largest capacitor.
+* The sink gate line moves fe 1.35 mV per mV. A rising step at the bottom of
+* range B lifts the sink's drain by 30 mV near the edge of saturation, and the
+* gate charge that this moves stays on the line for microseconds, so the line
+* carries about 20 pF.
 XRN    nref ngate vss sky130_fd_pr__res_high_po w=0.35 l=50
-XCN    ngate vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+XCN    ngate vss sky130_fd_pr__cap_mim_m3_1 w=140 l=70
 
 * NMOS cascode gate, sink just saturated at the bottom of range B
 XMPN   ncas_ref pgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1

@@ -521,12 +521,13 @@ rect m3 104.5 33.8 106.5 [expr {$by0 + 1}]
 
 # XCN, ngate to vss
 set unit 23.335
-place XCN sky130_fd_pr__cap_mim_m3_1 150 25 w $unit l $unit nx 3 ny 3
-lassign [bottomfill 150 25 $unit 3 3] bx0 by0 bx1 by1
+set xcn_x [expr {150 + 1.5 * ($unit + 3.06)}]
+place XCN sky130_fd_pr__cap_mim_m3_1 $xcn_x 25 w $unit l $unit nx 6 ny 3
+lassign [bottomfill $xcn_x 25 $unit 6 3] bx0 by0 bx1 by1
 rect m3 $bx0 -13.5 $bx1 $by0
 rect m2 $bx0 -13.5 $bx1 -10
 via2 [expr {$bx0 + 0.5}] -13.3 [expr {$bx1 - 0.5}] -12.3
-set yb [topbar 150 25 $unit 3 3 97.5]
+set yb [topbar $xcn_x 25 $unit 6 3 97.5]
 via3 97.6 [expr {$yb - 0.35}] 98.4 [expr {$yb + 0.35}]
 via2 97.65 [expr {$yb - 0.3}] 98.35 [expr {$yb + 0.3}]
 
