@@ -225,6 +225,34 @@ decade within 0.02 MHz, and reltol 1e-5 gave the same figures as the
 default. The deck takes about 75 CPU seconds a run in place of 10, because
 each operating point of the whole channel needs gmin stepping.
 
+**Sink gate line kicked at the bottom of range B.** A 300 mV step rising from
+the bottom of range B takes the sink cascode out of triode and lifts nmid by
+30 mV. The sink sits only 40 mV above its Vdsat there, so its gate charge
+follows its drain (about 330 fF in effect), and with 10 pF on ngate the line
+rose by 1.0 mV (tt, 85 C) and recovered through its 46 kOhm filter over
+microseconds. fe follows ngate at about 1.35 mV per mV, so it stayed 1.0 to
+1.95 mV below its final value from 3 to 10 ns after the edge, and
+``frontend_step`` gave 1.07 mV at ss_cold and 85 C for this step. In a
+single-step copy of the deck at tt and 85 C, fe was 1.35 mV short at the
+strobe on the schematic buffer, 0.06 mV with ngate held by 1 nF and 1.05 mV
+with the cascode's gate line held instead. A sink of 185/0.5 cut the kick on
+ngate to 0.33 mV but left fe 1.0 mV short, through the cascode's gate line
+and the sink's higher gds, and lowered the gain at the bottom of range B
+from 0.966 to 0.957. A sink of 740/1 with a 160/0.5 or 240/1 cascode and a
+retuned cascode diode kept both saturated, but the larger cascode kicked its
+own gate line by 5 to 13 mV and fe was 1.7 to 1.8 mV short. The sink's gate
+line now carries about 20 pF, in an array of 6 by 3 units, which gives
+0.61 mV or less for this step at every corner (``signoff sim`` of
+``frontend_step`` on 2026-12-21). The same run gives 0.81 mV for range A's
+rising step at the top at ff_hot and -40 C (0.67 mV before), since a smaller
+kick from the sink's line now offsets less of the comparator's drift during
+the hold. Doubling the cascode's gate capacitor as
+well gained only 0.04 mV, so it stays at 4 pF. The buffer alone into 150 fF
+(``geode_buffer_ac``) now reads 567.8 MHz at ff_hot against 572.2 MHz, because
+its reference gain at 1 MHz sits above the line's corner and the line's
+smaller droop raises it by 0.4 %. bw_a and bw_b in the channel moved by less
+than 0.3 MHz.
+
 2.2 Track-and-hold
 ------------------
 
@@ -294,9 +322,7 @@ With 290 fF the cancellation ran over at ff_hot and the 1 mV decision of
 ``comp_alone`` failed again. At 340 fF held is within 0.67 mV of its settled
 value in range A and at the top of range B at every corner and temperature
 (signoff sim of ``frontend_step``). The rising step from the bottom of range
-B still gives up to 1.07 mV at ss_cold and 85 C, where fe itself is still
-0.77 mV short of its final value at the strobe (tt, 85 C), which stays
-listed.
+B gave up to 1.07 mV through the buffer's sink gate line (2.1).
 
 2.4 DAC
 -------
@@ -332,9 +358,9 @@ closes the row. It is still missed.
 
 The block benches were run once at crossed corners, outside CI, with ``make
 crossed`` (``signoff run signoff/crossed/crossed_corners.toml`` on
-2026-12-21 at commit eadd249, drawn blocks extracted, 429 s on 8 cores). The
-locked corners of ``signoff/geode.limits.toml`` are unchanged. The table
-below lists every figure of that run.
+2026-12-21 at commit 5d2bef8, drawn blocks extracted, 310 s for the benches
+on 8 cores). The locked corners of ``signoff/geode.limits.toml`` are
+unchanged. The table below lists every figure of that run.
 
 .. list-table::
    :header-rows: 1
@@ -346,29 +372,29 @@ below lists every figure of that run.
      - ss, low res and cap, -40 C
      - ff, high res and cap, 85 C
    * - bw_a (at least 500 MHz)
-     - 506.5
-     - 609.7
-     - 940.7
-     - 807.0
+     - 506.6
+     - 609.8
+     - 940.8
+     - 807.2
      - 576.6
    * - bw_b (at least 500 MHz)
-     - **440.8**
-     - **498.3**
-     - 821.9
-     - 814.9
-     - **442.8**
+     - **440.6**
+     - **498.2**
+     - 821.3
+     - 814.4
+     - **442.6**
    * - step_settle (at most 1 mV)
-     - **1.07**
-     - 0.98
-     - 0.67
-     - 0.39
-     - **1.36**
+     - 0.61
+     - 0.46
+     - 0.81
+     - 0.38
+     - 0.83
    * - frontend_linearity (at most 1 code)
-     - **7.40**
-     - **9.47**
-     - **7.69**
-     - **5.71**
-     - **13.56**
+     - **7.41**
+     - **9.50**
+     - **7.61**
+     - **5.68**
+     - **13.57**
    * - decision (at most 3 ns)
      - 2.02
      - 1.76
@@ -405,11 +431,11 @@ trip was bracketed. The misses in bold are the rows that also miss at the
 locked corners, except preamp_recovery with fast transistors and
 high-resistance poly (0.26 mV), which misses at a crossed corner only. Slow
 transistors at 85 C and fast transistors with high-resistance poly give the
-lowest bandwidth in range B (440.8 and 442.8 MHz), and fast transistors at
-4.5 V and 85 C give 498.3 MHz, all below the 500 MHz row and all from the
-NMOS follower's pole at the bottom of range B. Both step_settle misses come
-from the rising step at the bottom of range B.
-Range A and the top of range B stay within 0.78 mV. ``comp_bow`` is run at
+lowest bandwidth in range B (440.6 and 442.6 MHz), and fast transistors at
+4.5 V and 85 C give 498.2 MHz, all below the 500 MHz row and all from the
+NMOS follower's pole at the bottom of range B. step_settle is met at every
+crossed corner, with 0.83 mV at worst (fast transistors with
+high-resistance poly). ``comp_bow`` is run at
 -40 C and 85 C at every locked corner, so that ss_cold at 85 C holds the
 crossing of the first column.
 

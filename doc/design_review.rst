@@ -239,3 +239,8 @@ the test or run that covers it in this project.
      - serious
      - Held read at the comparison in the channel. The tail's gate line has 340 fF.
      - ``frontend_step``, eight steps, every corner.
+   * - D11
+     - A step rising from the bottom of range B kicked the sink's gate line by 1 mV, so held read 1.07 mV short.
+     - serious
+     - The sink's gate line carries 20 pF.
+     - ``frontend_step``, every corner.
