@@ -197,10 +197,10 @@ terms are listed below at each corner.
 
 The DAC's term is the largest at every corner, and most of it comes from the
 half-scale sink and its diode, whose gate line carries no filter so that ref
-settles after a code step. With these terms the model's SNDR is 50.71 dB at
-ff_hot, 0.71 dB above its limit, in the run named above. Taking each
+settles after a code step. With these terms the model's SNDR is 50.56 dB at
+ff_hot, 0.56 dB above its limit, in the run named above. Taking each
 decision as the majority of 3 or 9 comparisons raises it to 52.7 and
-54.7 dB at ff_hot.
+54.4 dB at ff_hot.
 
 8. Layouts
 ==========

@@ -251,7 +251,10 @@ well gained only 0.04 mV, so it stays at 4 pF. The buffer alone into 150 fF
 (``geode_buffer_ac``) now reads 567.8 MHz at ff_hot against 572.2 MHz, because
 its reference gain at 1 MHz sits above the line's corner and the line's
 smaller droop raises it by 0.4 %. bw_a and bw_b in the channel moved by less
-than 0.3 MHz.
+than 0.3 MHz. In the .ci/run of commit ed3c4b4, against that of 443b9f6,
+``frontend_linearity`` gave 14.1 codes (14.0), dc_b 14 codes at ff_hot (14)
+and 7.5 at tt (7), the sine capture 52.0 dB (49.4) with a largest fit
+distance of 1.19 codes (1.80), and dc_a 1.5 codes (2.5).
 
 2.2 Track-and-hold
 ------------------

@@ -55,7 +55,7 @@ OpenROAD flow (`flow/`). The datasheet is `doc/datasheet.rst`.
 
 ## 2 Results
 
-The figures below come from the `.ci/run` of commit 443b9f6 on a clean clone
+The figures below come from the `.ci/run` of commit ed3c4b4 on a clean clone
 on 2026-12-21 (its `signoff run signoff/geode.toml`), and the datasheet's
 tables come from the same run. The buffer,
 track-and-hold and comparator were simulated from their extracted drawings
@@ -65,29 +65,29 @@ where the row names both. Rows that are missed stand in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Netlist | Met |
 |---|---|---|---|---|---|
-| Bandwidth into the comparator, range A | at least 500 MHz | 506.5 MHz | ss_cold, 85 C | extracted | yes |
-| Bandwidth into the comparator, range B | at least 500 MHz | 440.8 MHz | ss_cold, 85 C | extracted | no |
-| 300 mV step at 2 ns, held at the comparison against its settled value | at most 1 mV | 1.07 mV | ss_cold, 85 C | extracted | no (range A and the top of range B 0.67 mV or less) |
+| Bandwidth into the comparator, range A | at least 500 MHz | 506.6 MHz | ss_cold, 85 C | extracted | yes |
+| Bandwidth into the comparator, range B | at least 500 MHz | 440.6 MHz | ss_cold, 85 C | extracted | no |
+| 300 mV step at 2 ns, held at the comparison against its settled value | at most 1 mV | 0.81 mV | ff_hot, -40 C | extracted | yes |
 | Comparator decision at 1 mV overdrive | at most 3 ns | 2.02 ns | ss_cold, 85 C | extracted | yes |
 | Trip shift after a 300 mV held step (project row) | at most 0.2 mV | 1.54 mV | ss_cold, 85 C | extracted | no (0.18 mV or less elsewhere) |
-| DC error after calibration, range A | at most 3 codes | 2.5 codes | ff_hot | transistors | yes |
-| DC error after calibration, range B | at most 3 codes | 14 codes | ff_hot | transistors | no (7 at tt) |
-| Offset before calibration, range A (reported) | none | 26.0 to 77.0 mV | | transistors | |
+| DC error after calibration, range A | at most 3 codes | 1.5 codes | ff_hot | transistors | yes |
+| DC error after calibration, range B | at most 3 codes | 14 codes | ff_hot | transistors | no (7.5 at tt) |
+| Offset before calibration, range A (reported) | none | 26.9 to 75.2 mV | | transistors | |
 | Offset before calibration, range B (reported) | none | 71.7 to 114.8 mV | | transistors | |
-| Sine capture SNDR, 4 MHz, 0.6 Vpp, 16 points | at least 48 dB | 49.4 dB | tt | transistors | yes |
-| Sine capture, largest distance from the fitted sine | at most 4 codes | 1.80 codes | tt | transistors | yes |
+| Sine capture SNDR, 4 MHz, 0.6 Vpp, 16 points | at least 48 dB | 52.0 dB | tt | transistors | yes |
+| Sine capture, largest distance from the fitted sine | at most 4 codes | 1.19 codes | tt | transistors | yes |
 | Power from the 5 V supply during capture | at most 6 mW | 5.86 mW | tt | transistors | yes |
 | DAC DNL, range A | at most 1 LSB | 0.68 LSB | sample 11 | schematic | yes |
 | DAC DNL, range B | at most 1 LSB | 0.44 LSB | sample 8 | schematic | yes |
 | DAC INL, range A (stretch) | at most 2 LSB | 0.95 LSB | sample 8 | schematic | yes |
 | DAC INL, range B (stretch) | at most 2 LSB | 1.69 LSB | sample 11 | schematic | yes |
-| Held against probe, end-point fit (project row) | at most 1 code | 14.0 codes | ff_hot, 85 C | extracted | no (range A 0.7 or less) |
+| Held against probe, end-point fit (project row) | at most 1 code | 14.1 codes | ff_hot, 85 C | extracted | no (range A 0.7 or less) |
 | ref settled at the next strobe (project row) | at most 0.25 LSB | 2.87 LSB | ff_hot | schematic | no |
 | Comparator trip bow across a range (project row) | at most 0.3 code | 0.077 code | tt, 85 C | extracted | yes |
 | Comparator trip bow, 20 mismatch samples (project row) | at most 0.3 code | 0.33 code | sample 5 | extracted | no |
 | Comparator offset, 20 mismatch samples (printed) | none | 2.19 to 17.6 mV | | extracted | |
-| Model SNDR, 4 MHz sine, 1024 points, estimated noise | at least 50 dB | 50.71 dB | ff_hot | model | yes |
-| Model SFDR, same record (stretch) | at least 58 dB | 62.8 dB | tt | model | yes |
+| Model SNDR, 4 MHz sine, 1024 points, estimated noise | at least 50 dB | 50.56 dB | ff_hot | model | yes |
+| Model SFDR, same record (stretch) | at least 58 dB | 62.9 dB | ff_hot | model | yes |
 | Model against transistors, codes at the calibration points and midscale | at most 3 codes | 3 codes | ff_hot | model, transistors | yes |
 | Noise estimate, root sum of squares of four terms (printed) | none | 0.52 to 0.60 mV | | model | |
 | Failed checks of the logic bench | 0 | 0 | | logic simulation | yes |
@@ -98,11 +98,11 @@ where the row names both. Rows that are missed stand in `signoff/pending`.
 The drawn blocks each pass their own configuration: DRC has no error, LVS
 matches, and their own rows give a track-and-hold bandwidth of at least
 2185 MHz, a comparator decision of at most 2.23 ns, and a buffer bandwidth
-into 150 fF of 572 MHz at ff_hot, which misses the buffer's 600 MHz share
-and is listed. The model's SNDR stands 0.71 dB above its limit at ff_hot,
+into 150 fF of 568 MHz at ff_hot, which misses the buffer's 600 MHz share
+and is listed. The model's SNDR stands 0.56 dB above its limit at ff_hot,
 where the DAC's noise at ref (0.41 mV) is the largest term, and it rises to
-52.7 and 54.7 dB at ff_hot when each decision is the majority of 3 and 9
-comparisons. The whole run took 52 min 59 s on 8 cores and 364.5 CPU
+52.7 and 54.4 dB at ff_hot when each decision is the majority of 3 and 9
+comparisons. The whole run took 39 min 59 s on 8 cores and 275.5 CPU
 minutes, against a budget of 30 minutes and 180 CPU minutes. In the run of
 commit bf427b8 the 20 transient samples of the DAC's linearity bench used
 112 of its 319.7 CPU minutes. The miss stands in `signoff/pending`.
