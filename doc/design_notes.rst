@@ -361,7 +361,7 @@ closes the row. It is still missed.
 
 The block benches were run once at crossed corners, outside CI, with ``make
 crossed`` (``signoff run signoff/crossed/crossed_corners.toml`` on
-2026-12-21 at commit 5d2bef8, drawn blocks extracted, 310 s for the benches
+2026-12-21 at commit 27aa113, drawn blocks extracted, 310 s for the benches
 on 8 cores). The locked corners of ``signoff/geode.limits.toml`` are
 unchanged. The table below lists every figure of that run.
 
