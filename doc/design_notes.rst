@@ -239,16 +239,17 @@ with the cascode's gate line held instead. A sink of 185/0.5 cut the kick on
 ngate to 0.33 mV but left fe 1.0 mV short, through the cascode's gate line
 and the sink's higher gds, and lowered the gain at the bottom of range B
 from 0.966 to 0.957. A sink of 740/1 with a 160/0.5 or 240/1 cascode and a
-retuned cascode diode kept both saturated, but the larger cascode kicked its
-own gate line by 5 to 13 mV and fe was 1.7 to 1.8 mV short. The sink's gate
+retuned cascode diode moved nmid by 6 to 18 mV instead of 30 mV, but the
+larger cascode kicked its own gate line by 4.6 to 13.5 mV and fe was 1.66 to
+1.78 mV short. The sink's gate
 line now carries about 20 pF, in an array of 6 by 3 units, which gives
 0.61 mV or less for this step at every corner (``signoff sim`` of
 ``frontend_step`` on 2026-12-21). The same run gives 0.81 mV for range A's
 rising step at the top at ff_hot and -40 C (0.67 mV before), since a smaller
 kick from the sink's line now offsets less of the comparator's drift during
-the hold. Doubling the cascode's gate capacitor as
-well gained only 0.04 mV, so it stays at 4 pF. The buffer alone into 150 fF
-(``geode_buffer_ac``) now reads 567.8 MHz at ff_hot against 572.2 MHz, because
+the hold. Doubling the cascode's gate capacitor as well gained only 0.04 mV,
+so it stays at 4 pF. The buffer alone into 150 fF (``geode_buffer_ac``) now
+reads 567.8 MHz at ff_hot against 572.2 MHz, because
 its reference gain at 1 MHz sits above the line's corner and the line's
 smaller droop raises it by 0.4 %. bw_a and bw_b in the channel moved by less
 than 0.3 MHz. In the .ci/run of commit ed3c4b4, against that of 443b9f6,
