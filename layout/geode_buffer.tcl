@@ -476,10 +476,14 @@ via2 97.65 [expr {[lindex $upper(ngate) 0] + 0.2}] 98.35 [expr {[lindex $upper(n
 # MIM filter capacitors, arrays of the kit cell
 # ------------------------------------------------------------------------------
 
+# unit pitch of the kit cell's arrays, contact column included
+proc pitch_x {unit} {return [expr {$unit + 3.06}]}
+proc pitch_y {unit} {return [expr {$unit + 1.6}]}
+
 # top plates of each column joined by an m4 bar above the array
 proc topbar {xc yc unit nx ny x_end} {
-    set pitch_x [expr {$unit + 3.06}]
-    set top [expr {$yc + $ny * ($unit + 1.6) / 2.0}]
+    set pitch_x [pitch_x $unit]
+    set top [expr {$yc + $ny * [pitch_y $unit] / 2.0}]
     set stubs {}
     for {set i 0} {$i < $nx} {incr i} {
         set xs [expr {$xc + ($i - ($nx - 1) / 2.0) * $pitch_x - 0.73}]
@@ -493,8 +497,8 @@ proc topbar {xc yc unit nx ny x_end} {
 
 # bottom plates of an array merged in m3
 proc bottomfill {xc yc unit nx ny} {
-    set hx [expr {($nx * ($unit + 3.06) - 1.2) / 2.0}]
-    set hy [expr {($ny * ($unit + 1.6) - 1.2) / 2.0}]
+    set hx [expr {($nx * [pitch_x $unit] - 1.2) / 2.0}]
+    set hy [expr {($ny * [pitch_y $unit] - 1.2) / 2.0}]
     rect m3 [expr {$xc - $hx}] [expr {$yc - $hy}] [expr {$xc + $hx}] [expr {$yc + $hy}]
     return [list [expr {$xc - $hx}] [expr {$yc - $hy}] [expr {$xc + $hx}] [expr {$yc + $hy}]]
 }
@@ -521,7 +525,7 @@ rect m3 104.5 33.8 106.5 [expr {$by0 + 1}]
 
 # XCN, ngate to vss
 set unit 23.335
-set xcn_x [expr {150 + 1.5 * ($unit + 3.06)}]
+set xcn_x [expr {150 + 1.5 * [pitch_x $unit]}]
 place XCN sky130_fd_pr__cap_mim_m3_1 $xcn_x 25 w $unit l $unit nx 6 ny 3
 lassign [bottomfill $xcn_x 25 $unit 6 3] bx0 by0 bx1 by1
 rect m3 $bx0 -13.5 $bx1 $by0
