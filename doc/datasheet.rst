@@ -197,8 +197,9 @@ terms are listed below at each corner.
 
 The DAC's term is the largest at every corner, and most of it comes from the
 half-scale sink and its diode, whose gate line carries no filter so that ref
-settles after a code step. With these terms the model's SNDR is 50.56 dB at
-ff_hot, 0.56 dB above its limit, in the run named above. Taking each
+settles after a code step. With these terms the model's SNDR, over one
+period of 1024 points with first_rung 1 and n_comp 1, is 50.56 dB at ff_hot,
+0.56 dB above its limit, in the run named above. Taking each
 decision as the majority of 3 or 9 comparisons raises it to 52.7 and
 54.4 dB at ff_hot.
 
@@ -226,8 +227,10 @@ fraction as its error.
 
 vofs sets the DAC level at code 512 and must be a static source of 50 ohm
 or less. It is set from the held range ends at tt, to 2.176 V for range A
-and 0.727 V for range B, which leaves the net shift's drift over corners
-inside the DAC's window.
+and 0.727 V for range B, which leaves the net shift's drift over the corners
+of section 3 inside the DAC's window. At skewed process corners (slow NMOS
+with fast PMOS, or the reverse) a range end can leave the window, and the
+calibration of that range then fails.
 
 10. Calibration
 ===============

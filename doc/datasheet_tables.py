@@ -11,6 +11,11 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.model_bench import (SINE_COMPARISONS, SINE_HZ, SINE_POINTS,  # noqa: E402
+                               SINE_RUNG, SINE_TRIGGER_NS)
+
 NOISE_TERMS = {"noise_buffer": "buffer, sampled on held", "noise_ktc": "kT/C",
                "noise_comp": "preamplifier, referred to held", "noise_dac": "DAC at ref",
                "noise_total": "root sum of squares"}
@@ -82,6 +87,24 @@ def source(config, spec):
     return "schematic"
 
 
+def sine_settings():
+    """The model bench's sine record, as the SNDR row is taken."""
+    if abs(SINE_TRIGGER_NS * 1e-9 * SINE_HZ - 1.0) > 1e-9:
+        raise TableError("the model bench's sine record is not one period")
+    return (f"over one period of {SINE_POINTS} points with first_rung {SINE_RUNG} "
+            f"and n_comp {SINE_COMPARISONS}")
+
+
+def row_text(spec, text):
+    """A row's about text, with the settings of its record where it needs them."""
+    if spec["figure"] != "model.sndr_db":
+        return text
+    head, mark, tail = text.rpartition(" (")
+    if not mark:
+        return f"{text}, {sine_settings()}"
+    return f"{head}, {sine_settings()}{mark}{tail}"
+
+
 def paragraph(text):
     return textwrap.wrap(text, 78) + [""]
 
@@ -110,7 +133,7 @@ def electrical(tables, specs, run):
             if spec.get("stretch") and "max" not in spec and "min" not in spec:
                 worst = f"{entry['Least']} to {entry['Greatest']} {entry['Unit']}".strip()
             status = re.sub(r" on the \w+", "", entry["Status"])
-            rows.append([entry["Row"], entry["Limit"] or "printed", worst, entry["Where"],
+            rows.append([row_text(spec, entry["Row"]), entry["Limit"] or "printed", worst, entry["Where"],
                          source(config, spec), status])
     lines = paragraph(f"The rows below are those of every configuration in ``signoff/``, as "
                       f"{run} printed them. Each gives its limit, its worst figure and where "

@@ -35,6 +35,7 @@ SINE_AMPLITUDE = 0.3
 SINE_POINTS = 1024
 SINE_TRIGGER_NS = 250.0
 SINE_RUNG = 1
+SINE_COMPARISONS = 1
 AVERAGING_MODES = (3, 9)
 SEED = 1
 
@@ -288,7 +289,7 @@ def model_parameters(run_folder):
 def model_bench(run_folder):
     parameters, parameter_file, extras = model_parameters(run_folder)
     binary = compile_model(run_folder)
-    sine = sine_record(binary, parameter_file, run_folder, 1)
+    sine = sine_record(binary, parameter_file, run_folder, SINE_COMPARISONS)
     timeouts = sum(point.timeout for point in sine)
     comparisons = sum(point.decisions for point in sine) / len(sine)
     figures = sine_figures(sine, SINE_HZ)

@@ -86,7 +86,7 @@ where the row names both. Rows that are missed stand in `signoff/pending`.
 | Comparator trip bow across a range (project row) | at most 0.3 code | 0.077 code | tt, 85 C | extracted | yes |
 | Comparator trip bow, 20 mismatch samples (project row) | at most 0.3 code | 0.33 code | sample 5 | extracted | no |
 | Comparator offset, 20 mismatch samples (printed) | none | 2.19 to 17.6 mV | | extracted | |
-| Model SNDR, 4 MHz sine, 1024 points, estimated noise | at least 50 dB | 50.56 dB | ff_hot | model | yes |
+| Model SNDR, 4 MHz sine, one period of 1024 points with first_rung 1 and n_comp 1, estimated noise | at least 50 dB | 50.56 dB | ff_hot | model | yes |
 | Model SFDR, same record (stretch) | at least 58 dB | 62.9 dB | ff_hot | model | yes |
 | Model against transistors, codes at the calibration points and midscale | at most 3 codes | 3 codes | ff_hot | model, transistors | yes |
 | Noise estimate, root sum of squares of four terms (printed) | none | 0.52 to 0.60 mV | | model | |
