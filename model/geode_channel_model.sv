@@ -43,11 +43,14 @@ module geode_channel_model (
     real pedestal_slope;
     real pedestal_curve;
 
-    // comparator: trips where held = ref + offset, offset in r = ref - vofs
+    // comparator: trips where held = ref + offset, offset in r = ref - vofs,
+    // plus memory after a high decision (the trip's shift in held, measured
+    // after a real high and a real low comparison)
     real vofs;
     real trip_v;
     real trip_slope;
     real trip_curve;
+    real trip_memory;
 
     // noise, rms volts (estimates from .noise and kT/C)
     real noise_buffer;
@@ -96,6 +99,7 @@ module geode_channel_model (
             else if (name == "trip_v") trip_v = value;
             else if (name == "trip_slope") trip_slope = value;
             else if (name == "trip_curve") trip_curve = value;
+            else if (name == "trip_memory") trip_memory = value;
             else if (name == "noise_buffer") noise_buffer = value;
             else if (name == "noise_ktc") noise_ktc = value;
             else if (name == "noise_comp") noise_comp = value;
@@ -209,9 +213,11 @@ module geode_channel_model (
 
     real ref_level;
 
+    // dout still holds the previous decision when the comparison is made
     always @(posedge clk) begin
         ref_level = dac_level[code] + noise_dac * gaussian();
-        dout <= (held + noise_comp * gaussian() > ref_level + trip_offset(ref_level));
+        dout <= (held + noise_comp * gaussian()
+                 > ref_level + trip_offset(ref_level) + (dout ? trip_memory : 0.0));
     end
 
     initial dout = 1'b0;

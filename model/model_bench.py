@@ -9,6 +9,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -39,6 +40,16 @@ SINE_COMPARISONS = 1
 AVERAGING_MODES = (3, 9)
 SEED = 1
 
+# comparator memory, the earlier comparison 16 codes to one side (first_rung
+# 1's first step), each trip bracketed to 10 uV
+MEMORY_LEAD = 16 * 0.9 / 1024
+MEMORY_WINDOW = 0.64e-3
+MEMORY_RESOLUTION = 10e-6
+MEMORY_MOVES = 4
+MEMORY_ROUNDS = 6
+MEMORY_MEASURES = ("ref_first", "dout_first", "held_trial", "ref_trial", "dout_trial")
+MEMORY_Q_TIMES_NS = tuple(0.3 + 0.1 * k for k in range(20))
+
 # co-simulated controller of the agreement's transistor record, from make all
 CONTROLLER = Path("build/cosim/channel_agree.vvp")
 
@@ -53,6 +64,14 @@ def bench_time_ns(name):
 
 def bench_volts(name):
     return float(spice_value(parameter_text(name)))
+
+
+def corner_volts(name):
+    """A supply of the corner, as signoff sets it for a command bench."""
+    text = os.environ.get(f"SIGNOFF_{name}")
+    if text is None:
+        raise BenchError(f"SIGNOFF_{name} is not set")
+    return float(text)
 
 
 # ------------------------------------------------------------------------------
@@ -92,8 +111,8 @@ def compose(name, folder):
     return path
 
 
-def start(name, folder):
-    deck = compose(name, folder)
+def start(name, folder, composed=False):
+    deck = folder / f"{name}.sp" if composed else compose(name, folder)
     log = open(folder / f"{name}.log", "w")
     process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
                                stderr=subprocess.STDOUT)
@@ -110,8 +129,8 @@ def finish(name, process, log):
     return text
 
 
-def run(name, folder):
-    process, log = start(name, folder)
+def run(name, folder, composed=False):
+    process, log = start(name, folder, composed)
     return finish(name, process, log)
 
 
@@ -157,6 +176,125 @@ def sampled_buffer_noise(folder):
     return math.sqrt(np.trapezoid((density * weight) ** 2, frequency))
 
 
+def measures(text, names):
+    """Values of a plain deck's .meas lines, each printed once and finite."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.MULTILINE)
+        if len(found) != 1:
+            raise BenchError(f"{name}: expected one measure, found {len(found)}")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise BenchError(f"{name}: unreadable measure {found[0]}") from None
+        if not math.isfinite(values[name]):
+            raise BenchError(f"{name} is not finite ({found[0]})")
+    return values
+
+
+class MemorySearch:
+    """Trip in ref of a trial comparison after a real earlier one.
+
+    The latch's output difference, read before it regenerates, aims each
+    pair of trials at the trip, one on either side, so that one round
+    usually closes the bracket."""
+
+    def __init__(self, folder, fe_level, lead, vccd):
+        self.folder = folder
+        self.lead = lead
+        self.vccd = vccd
+        self.count = 0
+        base = compose("model_memory", folder).read_text()
+        if "\n.end\n" not in base:
+            raise BenchError("model_memory.sp has no .end line")
+        probes = "".join(
+            f".meas tran q{k} find par('v(xcomp.out_held)-v(xcomp.out_ref)') "
+            f"at={{clk_second + {time}n}}\n" for k, time in enumerate(MEMORY_Q_TIMES_NS))
+        self.base = base.replace("\n.end\n", "\n" + probes
+                                 + f".param held_level = {fe_level:.9f}\n"
+                                 + f".param lead = {lead:.9f}\n")
+
+    def trial(self, reference, check=True):
+        tag = "high" if self.lead < 0.0 else "low"
+        self.count += 1
+        deck = self.folder / f"model_memory_{tag}_{self.count}.sp"
+        deck.write_text(self.base + f".param ref_level = {reference:.9f}\n.end\n")
+        text = run(deck.stem, self.folder, composed=True)
+        names = MEMORY_MEASURES + tuple(f"q{k}" for k in range(len(MEMORY_Q_TIMES_NS)))
+        values = measures(text, names)
+        earlier = values["dout_first"] > 0.5 * self.vccd
+        if check and earlier != (self.lead < 0.0):
+            raise BenchError(f"{deck.name}: the earlier comparison at ref "
+                             f"{values['ref_first']:.6f} did not decide {tag}")
+        if check and abs(values["dout_trial"] - 0.5 * self.vccd) < 0.3 * self.vccd:
+            raise BenchError(f"{deck.name}: the trial's decision is unresolved at the read")
+        values["set"] = reference
+        values["high"] = values["dout_trial"] > 0.5 * self.vccd
+        values["q"] = [values[f"q{k}"] for k in range(len(MEMORY_Q_TIMES_NS))]
+        return values
+
+    def trip(self, aim):
+        """Trip offset, held less ref as read at clk, from the two closest trials.
+
+        Held moves by up to 0.1 mV from run to run at -40 C with the time
+        steps taken, and the comparator follows the held of its own run, so
+        each trial's offset is taken from its own held."""
+        below, above = self.trial(aim - MEMORY_WINDOW), self.trial(aim + MEMORY_WINDOW)
+        moves = 0
+        while below["high"] == above["high"]:
+            moves += 1
+            if moves > MEMORY_MOVES:
+                raise BenchError(f"no trip within {MEMORY_MOVES} windows of {aim:.6f} V")
+            if below["high"]:
+                below, above = above, self.trial(above["set"] + 2 * MEMORY_WINDOW)
+            else:
+                below, above = self.trial(below["set"] - 2 * MEMORY_WINDOW), below
+        # a high decision lies below the trip in ref
+        if not below["high"]:
+            raise BenchError("the trial decided low below its trip and high above it")
+        for _ in range(MEMORY_ROUNDS):
+            if above["set"] - below["set"] <= MEMORY_RESOLUTION:
+                break
+            estimate = self.aim(below, above)
+            half = 0.5 * MEMORY_RESOLUTION
+            estimate = min(max(estimate, below["set"] + half), above["set"] - half)
+            for reference in (estimate - half, estimate + half):
+                if below["set"] < reference < above["set"]:
+                    result = self.trial(reference)
+                    if result["high"]:
+                        below = result
+                    else:
+                        above = result
+        else:
+            raise BenchError(f"the trip was not bracketed to {MEMORY_RESOLUTION * 1e6:g} uV "
+                             f"in {MEMORY_ROUNDS} rounds")
+        return 0.5 * (below["held_trial"] - below["ref_trial"]
+                      + above["held_trial"] - above["ref_trial"])
+
+    @staticmethod
+    def aim(below, above):
+        """Zero of the output difference, on a line through the two trials, at the
+        latest read at which neither has regenerated past 1 V."""
+        for k in reversed(range(len(MEMORY_Q_TIMES_NS))):
+            low, high = below["q"][k], above["q"][k]
+            if abs(low) < 1.0 and abs(high) < 1.0 and low > high:
+                return below["set"] + low * (above["set"] - below["set"]) / (low - high)
+        return 0.5 * (below["set"] + above["set"])
+
+
+def comparator_memory(folder, fe_level, trip_at, vccd):
+    """Trip offset after a high decision less that after a low one.
+
+    trip_at gives the static trip in ref for a held level, and one first
+    trial reads held for both searches to start from."""
+    searches = [MemorySearch(folder, fe_level, lead, vccd)
+                for lead in (-MEMORY_LEAD, MEMORY_LEAD)]
+    aim = trip_at(searches[1].trial(fe_level, check=False)["held_trial"])
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        offset_high, offset_low = pool.map(lambda search: search.trip(aim), searches)
+    return offset_high - offset_low, sum(search.count for search in searches)
+
+
 def characterise(folder):
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     vofs = bench_volts("vofs_a")
@@ -184,6 +322,13 @@ def characterise(folder):
     references, offsets = trip[:5, 0], trip[:5, 1]
     trip_curve, trip_slope, trip_v = np.polyfit(references - vofs, offsets, 2)
 
+    # fe at the range's centre as the front end gives it; the static trip
+    # curve, in r = ref - vofs, aims each search
+    def trip_at(held):
+        return held - np.polyval([trip_curve, trip_slope, trip_v], held - vofs)
+
+    memory, memory_trials = comparator_memory(folder, shift, trip_at, corner_volts("VCCD"))
+
     run("model_dac", folder)
     dac = columns(folder / "model_dac.txt", 2)[:, 1]
     if len(dac) != 1024:
@@ -208,13 +353,16 @@ def characterise(folder):
         "trip_v": trip_v,
         "trip_slope": trip_slope,
         "trip_curve": trip_curve,
+        "trip_memory": memory,
         "noise_buffer": noise_term("buffer", sampled_buffer_noise(folder)),
         "noise_ktc": noise_term("kT/C", math.sqrt(BOLTZMANN * temperature / hold_capacitance)),
         "noise_comp": noise_term("preamplifier", echoed(noise, "comp_noise")),
         "noise_dac": noise_term("DAC", echoed(noise, "dac_noise")),
         "seed": SEED,
     }, dac, {"hold_capacitance_ff": 1e15 * hold_capacitance,
-              "noise_buffer_open_mv": 1e3 * echoed(frontend, "buffer_noise")}
+              "noise_buffer_open_mv": 1e3 * echoed(frontend, "buffer_noise"),
+              "trip_memory_mv": 1e3 * memory,
+              "memory_trials": memory_trials}
 
 
 def write_parameters(path, parameters, dac):

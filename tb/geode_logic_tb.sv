@@ -237,6 +237,7 @@ module geode_logic_tb;
             || channel.buffer_cubic != 0.0 || channel.pedestal_v != 0.0
             || channel.pedestal_slope != 0.0 || channel.pedestal_curve != 0.0
             || channel.trip_v != 0.0 || channel.trip_slope != 0.0 || channel.trip_curve != 0.0
+            || channel.trip_memory != 0.0
             || channel.noise_buffer != 0.0 || channel.noise_ktc != 0.0
             || channel.noise_comp != 0.0 || channel.noise_dac != 0.0)
             $fatal(1, "geode_logic_tb: +model is not the ideal parameter file");

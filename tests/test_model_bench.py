@@ -168,6 +168,20 @@ def test_model_dc_record_on_the_ideal_channel(tmp_path):
     assert not any(point.clip or point.timeout for point in points)
 
 
+@pytest.mark.parametrize("lsbs", [8, -8])
+def test_memory_moves_codes_away_from_the_raised_trip(tmp_path, lsbs):
+    # a trip raised after high decisions can only lower the codes, and the reverse
+    binary = model_bench.compile_model(tmp_path)
+    ideal = [point.code for point in model_bench.dc_record(binary, IDEAL, tmp_path)]
+    parameters = tmp_path / "memory.txt"
+    text = IDEAL.read_text()
+    assert "trip_memory 0\n" in text
+    parameters.write_text(text.replace("trip_memory 0\n", f"trip_memory {lsbs * 0.9 / 1024}\n"))
+    carried = [point.code for point in model_bench.dc_record(binary, parameters, tmp_path)]
+    moves = [(new - old) * (1 if lsbs < 0 else -1) for new, old in zip(carried, ideal)]
+    assert min(moves) >= 0 and max(moves) >= 1
+
+
 def test_model_dc_record_refuses_a_mask_past_its_levels(tmp_path):
     binary = model_bench.compile_model(tmp_path)
     with pytest.raises(BenchError):
