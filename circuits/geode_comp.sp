@@ -93,27 +93,55 @@ XMRESETNR node_ref  clk_bar vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 + ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * ------------------------------------------------------------------------------
+* Output buffers, two equal inverters a side
+* ------------------------------------------------------------------------------
+
+* Each latch output drives one inverter whose output rests high on both
+* sides at every reset, so its load does not depend on the decision that
+* the NOR latch holds. The second inverter keeps the NOR inputs low at reset.
+
+* first inverter, small so that the outputs' load stays below the NOR's
+XMBUFH1P buf_held_bar out_held vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
++ ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMBUFH1N buf_held_bar out_held vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
++ ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMBUFR1P buf_ref_bar  out_ref  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
++ ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMBUFR1N buf_ref_bar  out_ref  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
++ ad=0.6 as=0.6 pd=3.2 ps=3.2
+
+* second inverter, twice as wide, drives the NOR gate's inputs
+XMBUFH2P buf_held buf_held_bar vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
++ ad=2.4 as=2.4 pd=9.2 ps=9.2
+XMBUFH2N buf_held buf_held_bar vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
++ ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMBUFR2P buf_ref  buf_ref_bar  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
++ ad=2.4 as=2.4 pd=9.2 ps=9.2
+XMBUFR2N buf_ref  buf_ref_bar  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
++ ad=1.2 as=1.2 pd=5.2 ps=5.2
+
+* ------------------------------------------------------------------------------
 * NOR set-reset latch
 * ------------------------------------------------------------------------------
 
 * both inputs low at reset, so the latch holds the decision after clk falls
 
-* decision = nor(out_ref, decision_bar)
-XMNORP1 nor_mid    out_ref      vdd     vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
+* decision = nor(buf_ref, decision_bar)
+XMNORP1 nor_mid    buf_ref      vdd     vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 + ad=2.4 as=2.4 pd=9.2 ps=9.2
 XMNORP2 decision   decision_bar nor_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 + ad=2.4 as=2.4 pd=9.2 ps=9.2
-XMNORN1 decision   out_ref      vss     vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XMNORN1 decision   buf_ref      vss     vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 + ad=0.6 as=0.6 pd=3.2 ps=3.2
 XMNORN2 decision   decision_bar vss     vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 + ad=0.6 as=0.6 pd=3.2 ps=3.2
 
-* decision_bar = nor(out_held, decision)
-XMNORBARP1 nor_bar_mid  out_held vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
+* decision_bar = nor(buf_held, decision)
+XMNORBARP1 nor_bar_mid  buf_held vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 + ad=2.4 as=2.4 pd=9.2 ps=9.2
 XMNORBARP2 decision_bar decision nor_bar_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 + ad=2.4 as=2.4 pd=9.2 ps=9.2
-XMNORBARN1 decision_bar out_held vss         vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XMNORBARN1 decision_bar buf_held vss         vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 + ad=0.6 as=0.6 pd=3.2 ps=3.2
 XMNORBARN2 decision_bar decision vss         vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 + ad=0.6 as=0.6 pd=3.2 ps=3.2

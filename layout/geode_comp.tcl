@@ -9,6 +9,8 @@
 # The pairs give w and nf for one side; nf must be even (two fingers share a
 # drain). The latch and NOR devices are wired as single fingers, so their nf
 # stays 1, and each reset shares its instance with a cross device of the same w.
+# An output buffer is one instance a side: the first inverter one finger, the
+# second two more fingers of the same w.
 
 array set size {
     diode      {w 10   l 1    nf 1}
@@ -26,6 +28,10 @@ array set size {
     cross_p    {w 2    l 0.5  nf 1}
     cross_n    {w 1    l 0.5  nf 1}
     reset      {w 1    l 0.5  nf 1}
+    first_p    {w 2    l 0.5  nf 1}
+    first_n    {w 1    l 0.5  nf 1}
+    second_p   {w 4    l 0.5  nf 2}
+    second_n   {w 2    l 0.5  nf 2}
     nor_p      {w 4    l 0.5  nf 1}
     nor_n      {w 1    l 0.5  nf 1}
     out_p      {w 4    l 0.5  nf 1}
@@ -330,6 +336,11 @@ proc sized {key} {
 if {[dict get $size(reset) w] != [dict get $size(cross_n) w]} {
     error "reset and cross_n share an instance and must have one w"
 }
+foreach type {p n} {
+    if {[dict get $size(second_$type) w] != 2 * [dict get $size(first_$type) w]} {
+        error "second_$type is drawn as two fingers of first_$type's w"
+    }
+}
 
 # bias diode and tail, one finger width for the 10:1 ratio
 lassign [sized tail] w l nf
@@ -393,6 +404,22 @@ shift cross_n_held [expr {50 - $offset}] 0
 shift cross_n_ref  [expr {$offset - 50}] 0
 hang {cross_n_held cross_n_ref} [expr {[lowest {cross_p_held cross_p_ref}] - $row_gap}]
 
+# output buffers, mirrored, the first inverter's finger inside
+lassign [sized first_p] w l nf
+mos buf_p_held pfet -50 0 [expr {3 * $w}] $l 3
+mos buf_p_ref  pfet  50 0 [expr {3 * $w}] $l 3
+set offset [expr {([width_of buf_p_held] + $well_gap) / 2.0}]
+shift buf_p_held [expr {50 - $offset}] 0
+shift buf_p_ref  [expr {$offset - 50}] 0
+hang {buf_p_held buf_p_ref} [expr {[lowest {cross_n_held cross_n_ref}] - $row_gap}]
+
+lassign [sized first_n] w l nf
+mos buf_n_held nfet -50 0 [expr {3 * $w}] $l 3
+mos buf_n_ref  nfet  50 0 [expr {3 * $w}] $l 3
+shift buf_n_held [expr {[finger buf_p_held 0] - [finger buf_n_held 0]}] 0
+shift buf_n_ref  [expr {[finger buf_p_ref 0] - [finger buf_n_ref 0]}] 0
+hang {buf_n_held buf_n_ref} [expr {[lowest {buf_p_held buf_p_ref}] - $row_gap}]
+
 # NOR latch pmos stacks, mirrored, and the level-down inverter on vccd
 lassign [sized nor_p] w l nf
 mos nor_p_held pfet -50 0 [expr {2 * $w}] $l 2
@@ -402,13 +429,16 @@ shift nor_p_held [expr {50 - $offset}] 0
 shift nor_p_ref  [expr {$offset - 50}] 0
 lassign [sized out_p] w l nf
 mos out_p pfet 40 0 $w $l $nf
-shift out_p [expr {[lindex [bbox nor_p_ref] 2] + $well_gap + [width_of out_p] / 2.0 - 40}] 0
+# The level-down inverter's gate lane carries decision_bar. It sits far
+# enough out that the lane stays beyond the extractor's 8 um side halo round
+# the buf_ref lane, as the clock lanes do round the buf_held lane.
+shift out_p [expr {[lindex [bbox nor_p_ref] 2] + 6.0 + [width_of out_p] / 2.0 - 40}] 0
 # The clock inverter sits well clear of the NOR rows, since clk_bar swings
 # the full supply next to decision nodes.
 lassign [sized clock_p] w l nf
 mos clock_p pfet -40 0 $w $l $nf
 shift clock_p [expr {[lindex [bbox nor_p_held] 0] - 7.4 - [lindex [bbox clock_p] 2]}] 0
-hang {nor_p_held nor_p_ref out_p clock_p} [expr {[lowest {cross_n_held cross_n_ref}] - $row_gap}]
+hang {nor_p_held nor_p_ref out_p clock_p} [expr {[lowest {buf_n_held buf_n_ref}] - $row_gap}]
 
 lassign [sized nor_n] w l nf
 mos nor_n_held nfet -50 0 [expr {2 * $w}] $l 2
@@ -510,6 +540,10 @@ set x_node_held   [expr {[lindex [bbox latch_pair] 0] - 1.4}]
 set x_node_ref    [expr {[lindex [bbox latch_pair] 2] + 1.4}]
 set x_out_held   -1.4
 set x_out_ref     1.4
+set x_buf_held   -2.3
+set x_buf_ref     2.3
+set x_bar_held   -3.8
+set x_bar_ref     3.8
 set x_dbar       -0.5
 set x_decision    0.5
 set x_clock_bar   [expr {[lindex [bbox clock_p] 2] + 0.6}]
@@ -747,6 +781,53 @@ vwire m3 $x_node_held $y_node_held $y_node_top
 vwire m3 $x_node_ref $y_node_ref $y_node_top
 
 # ------------------------------------------------------------------------------
+# Output buffers
+# ------------------------------------------------------------------------------
+
+# Columns from the axis out: buf_bar, vdd, buf, vdd. The inner finger is the
+# first inverter, the outer two the second. The buf and buf_bar straps pass
+# each other, so they take two heights, even in the 1 um nmos fingers.
+set y_buf_p [expr {[diff_top buf_p_held] - 0.5}]
+set y_bar_p [expr {[diff_bottom buf_p_held] + 0.5}]
+set y_buf_n [expr {[diff_middle buf_n_held] + 0.25}]
+set y_bar_n [expr {[diff_middle buf_n_held] - 0.25}]
+foreach type {p n} {
+    set held buf_${type}_held
+    set ref buf_${type}_ref
+    to_ring $held {0 2}
+    to_ring $ref {1 3}
+    strap $held {1} [set y_buf_$type] $x_buf_held
+    strap $ref {2} [set y_buf_$type] $x_buf_ref
+    strap $held {3} [set y_bar_$type] $x_bar_held
+    strap $ref {0} [set y_bar_$type] $x_bar_ref
+    set y_first_$type [gate_out $held 2 $x_out_held]
+    gate_out $ref 0 $x_out_ref
+    gate_bar $held 0 1
+    gate_bar $ref 1 2
+    gate_out $held 0 $x_bar_held
+    gate_out $ref 2 $x_bar_ref
+}
+
+# Lanes from the axis out: out, buf, buf_bar. buf_bar swings against out,
+# so its lane keeps away from the out lane, though not into the clock lanes'
+# 8 um side halo.
+foreach x [list $x_bar_held $x_bar_ref] {
+    lane $x $y_first_p $y_bar_p $y_first_n $y_bar_n
+}
+
+# buffer wells and rings
+set y_buf_vdd [expr {[diff_bottom buf_p_held] + 0.5}]
+bridge buf_p_held buf_p_ref $y_buf_vdd
+ring_via buf_p_held left $y_buf_vdd
+hwire m2 $y_buf_vdd $x_vdd [ring buf_p_held left]
+via2 $x_vdd $y_buf_vdd
+bridge buf_n_held buf_n_ref [diff_middle buf_n_held]
+set y_ground_buf [ring buf_n_ref bottom]
+via1 [expr {[ring buf_n_ref right] - 0.6}] $y_ground_buf
+hwire m2 $y_ground_buf [expr {[ring buf_n_ref right] - 0.6}] $x_vss
+via2 $x_vss $y_ground_buf
+
+# ------------------------------------------------------------------------------
 # NOR latch and level-down inverter
 # ------------------------------------------------------------------------------
 
@@ -757,9 +838,9 @@ set y_nor_p [diff_middle nor_p_held]
 strap nor_p_held {2} $y_nor_p $x_dbar
 strap nor_p_ref {0} $y_nor_p $x_decision
 set y_nor_p_inner [gate_out nor_p_held 1 $x_decision]
-set y_nor_p_outer [gate_out nor_p_held 0 $x_out_held 0.6]
+set y_nor_p_outer [gate_out nor_p_held 0 $x_buf_held 0.6]
 set y_nor_p_inner_jog [gate_out nor_p_ref 0 $x_dbar 0.6]
-set y_nor_p_outer_jog [gate_out nor_p_ref 1 $x_out_ref 1.2]
+set y_nor_p_outer_jog [gate_out nor_p_ref 1 $x_buf_ref 1.2]
 set y_nor_vdd [expr {[diff_bottom nor_p_held] + 0.5}]
 bridge nor_p_held nor_p_ref $y_nor_vdd
 ring_via nor_p_held left $y_nor_vdd
@@ -788,9 +869,9 @@ set y_nor_n [diff_middle nor_n_held]
 strap nor_n_held {0 2} $y_nor_n $x_dbar
 strap nor_n_ref {0 2} $y_nor_n $x_decision
 set y_nor_n_inner [gate_out nor_n_held 1 $x_decision]
-set y_nor_n_outer [gate_out nor_n_held 0 $x_out_held 0.6]
+set y_nor_n_outer [gate_out nor_n_held 0 $x_buf_held 0.6]
 set y_nor_n_inner_jog [gate_out nor_n_ref 0 $x_dbar 0.6]
-set y_nor_n_outer_jog [gate_out nor_n_ref 1 $x_out_ref 1.2]
+set y_nor_n_outer_jog [gate_out nor_n_ref 1 $x_buf_ref 1.2]
 
 # level-down inverter, pmos well on vccd
 to_ring out_p {0}
@@ -799,7 +880,9 @@ strap out_p {1} [diff_middle out_p] $x_dout
 strap out_n {1} [diff_middle out_n] $x_dout
 set y_out_p_gate [gate_out out_p 0 $x_out_bar]
 set y_out_n_gate [gate_out out_n 0 $x_out_bar]
-set y_link [expr {[lindex [bbox nor_p_held] 1] - 1.0}]
+# decision_bar crosses to the level-down inverter below the NOR rows, where
+# no buf lane runs
+set y_link [expr {[lowest {nor_n_held nor_n_ref out_n clock_n}] - 1.0}]
 hwire m2 $y_link $x_dbar $x_out_bar
 lane $x_out_bar $y_out_p_gate $y_link $y_out_n_gate
 lane $x_dout [diff_middle out_p] [diff_middle out_n]
@@ -818,8 +901,10 @@ hwire m2 $y_ground_nor [expr {[ring out_n right] - 0.6}] $x_vss
 via2 $x_vss $y_ground_nor
 
 # decision lanes
-lane $x_out_held $y_lower $y_cross_p_gate_jog $y_cross_n $y_cross_n_gate_jog $y_nor_p_outer $y_nor_n_outer
-lane $x_out_ref $y_lower $y_cross_p_gate $y_cross_n $y_cross_n_gate $y_nor_p_outer_jog $y_nor_n_outer_jog
+lane $x_out_held $y_lower $y_cross_p_gate_jog $y_cross_n $y_cross_n_gate_jog $y_first_p $y_first_n
+lane $x_out_ref $y_lower $y_cross_p_gate $y_cross_n $y_cross_n_gate $y_first_p $y_first_n
+lane $x_buf_held $y_buf_p $y_buf_n $y_nor_p_outer $y_nor_n_outer
+lane $x_buf_ref $y_buf_p $y_buf_n $y_nor_p_outer_jog $y_nor_n_outer_jog
 lane $x_dbar $y_nor_p $y_nor_p_inner_jog $y_link $y_nor_n $y_nor_n_inner_jog
 lane $x_decision $y_nor_p_inner $y_nor_p $y_nor_n_inner $y_nor_n
 
