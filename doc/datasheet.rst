@@ -34,8 +34,8 @@ Block         Contents
 geode_bias    NMOS mirrors from the bench current, RC-filtered gate line
 geode_buffer  PMOS follower, then NMOS follower in deep n-well, cascoded bias currents
 geode_th      NMOS switch, half-size anti-phase dummy, MIM hold capacitor
-geode_comp    PMOS-input preamplifier with res_high_po loads, StrongARM latch, NOR latch,
-              level-down inverter to vccd
+geode_comp    PMOS-input preamplifier with res_high_po loads, StrongARM latch, two
+              inverters a side, NOR latch, level-down inverter to vccd
 geode_dac     36 level shifters, 31 unary and 5 binary PMOS cascoded cells, half-scale
               NMOS sink, res_high_po load from ref to vofs
 geode_search  neighbour multi-step search, majority of N_comp comparisons, code decode
@@ -197,11 +197,13 @@ terms are listed below at each corner.
 
 The DAC's term is the largest at every corner, and most of it comes from the
 half-scale sink and its diode, whose gate line carries no filter so that ref
-settles after a code step. With these terms the model's SNDR, over one
-period of 1024 points with first_rung 1 and n_comp 1, is 50.56 dB at ff_hot,
-0.56 dB above its limit, in the run named above. Taking each
-decision as the majority of 3 or 9 comparisons raises it to 52.7 and
-54.4 dB at ff_hot.
+settles after a code step. The model also carries the comparator's memory,
+the shift of its trip after a high decision against a low one, measured at
+each corner on the extracted comparator (-0.003 to 0 mV). With these terms
+the model's SNDR, over one period of 1024 points with first_rung 1 and
+n_comp 1, is 50.96 dB at ff_hot, 0.96 dB above its limit, in the run named
+above. Taking each decision as the majority of 3 or 9 comparisons raises it
+to 52.4 and 54.3 dB at ff_hot.
 
 8. Layouts
 ==========

@@ -328,6 +328,39 @@ value in range A and at the top of range B at every corner and temperature
 (signoff sim of ``frontend_step``). The rising step from the bottom of range
 B gave up to 1.07 mV through the buffer's sink gate line (2.1).
 
+**Trip moved with the previous decision.** The trip in held was 1.12 mV
+higher after a high decision than after a low one at tt, 1.46 mV higher at
+ss_cold and 0.80 mV lower at ff_hot, about one code carried into the next
+comparison. With that memory the model's SNDR was 49.65, 48.64 and
+49.86 dB. The NOR gate's input NMOS has its drain at the decision that the
+latch holds, so it turns on in saturation on one side and with its drain
+at vss on the other, and the two StrongARM outputs saw different gate
+charge as they rose. At the same ref their difference 0.3 ns after clk lay
+4.5 mV apart after a high and after a low decision (tt, 27 C), and the
+schematic comparator showed the same shift. Two equal inverters a side now
+sit between the StrongARM outputs and the NOR latch (2/1 um, then 4/2 um),
+so each output sees the same load after either decision and the NOR
+latch's inputs still rest low at reset. The memory is now within 3 uV of
+zero at the three corners, and the model's SNDR is 51.04, 51.69 and
+50.96 dB at tt, ss_cold and ff_hot. The memory is measured by the model bench, which brackets the
+trip to 10 uV after a real comparison 16 codes to either side. Held moves
+by up to 0.12 mV between such runs at ss_cold, so each trip is taken as
+held less ref in its own run. The first inverters load the outputs less
+than the NOR gates did. The block's decision at 1 mV past the trip, which
+follows a decision of the other sign, fell from 2.23 to 1.60 ns at ff_hot,
+and the channel's decision rose from 2.02 to 2.06 ns at ss_cold and 85 C
+with the two gate delays. ``preamp_recovery`` at ss_cold and 85 C fell from
+1.54 to 0.19 mV, so most of that shift also came through the NOR latch's
+state. At ff_hot and -40 C it rose from 0.06 to 0.211 mV with the bench's
+20 ps step cap, and the same deck run by hand gave 0.084 mV at 10 ps and
+0.045 mV at 5 ps. The fixed-seed mismatch run draws other values once the comparator
+has eight more devices (sample 13's offset moved from -3.8 to 21.1 mV at
+the bottom of range B), and ``comp_bow_mismatch`` now misses in three
+samples, up to 0.44 code, each among the largest offsets. Figures before
+the change come from ``signoff sim`` of the model bench and the ``.ci/run``
+of ca2944c, those after it from the ``.ci/run`` of a33b612, and those of
+the schematic comparator from hand runs of the model bench's memory deck.
+
 2.4 DAC
 -------
 
@@ -362,7 +395,7 @@ closes the row. It is still missed.
 
 The block benches were run once at crossed corners, outside CI, with ``make
 crossed`` (``signoff run signoff/crossed/crossed_corners.toml`` on
-2026-12-21 at commit 27aa113, drawn blocks extracted, 310 s for the benches
+2026-12-22 at commit a33b612, drawn blocks extracted, 452 s for the benches
 on 8 cores). The locked corners of ``signoff/geode.limits.toml`` are
 unchanged. The table below lists every figure of that run.
 
@@ -388,35 +421,35 @@ unchanged. The table below lists every figure of that run.
      - 814.4
      - **442.6**
    * - step_settle (at most 1 mV)
-     - 0.61
-     - 0.46
-     - 0.81
-     - 0.38
-     - 0.83
+     - 0.62
+     - 0.45
+     - 0.80
+     - 0.44
+     - 0.84
    * - frontend_linearity (at most 1 code)
      - **7.41**
-     - **9.50**
-     - **7.61**
-     - **5.68**
-     - **13.57**
+     - **9.49**
+     - **7.67**
+     - **5.67**
+     - **13.56**
    * - decision (at most 3 ns)
-     - 2.02
-     - 1.76
-     - 1.21
-     - 1.59
-     - 1.59
+     - 2.06
+     - 1.78
+     - 1.23
+     - 1.64
+     - 1.58
    * - preamp_recovery (at most 0.2 mV)
-     - **1.54**
+     - 0.19
      - 0.06
-     - 0.06
+     - **0.21**
      - 0.04
-     - **0.26**
+     - **0.25**
    * - comp_bow (at most 0.3 code)
-     - 0.08
-     - 0.08
-     - 0.07
-     - 0.08
      - 0.04
+     - 0.04
+     - 0.05
+     - 0.05
+     - 0.03
    * - dac_settle (at most 0.25 LSB)
      - **4.80**
      - **2.94**
@@ -432,13 +465,14 @@ unchanged. The table below lists every figure of that run.
 
 Every block kept working at every crossed corner: no run failed, and every
 trip was bracketed. The misses in bold are the rows that also miss at the
-locked corners, except preamp_recovery with fast transistors and
-high-resistance poly (0.26 mV), which misses at a crossed corner only. Slow
+locked corners. preamp_recovery misses with fast transistors at -40 C, as
+at ff_hot and -40 C with the 20 ps step cap (2.3), and with fast transistors
+and high-resistance poly (0.249 mV). Slow
 transistors at 85 C and fast transistors with high-resistance poly give the
 lowest bandwidth in range B (440.6 and 442.6 MHz), and fast transistors at
 4.5 V and 85 C give 498.2 MHz, all below the 500 MHz row and all from the
 NMOS follower's pole at the bottom of range B. step_settle is met at every
-crossed corner, with 0.83 mV at worst (fast transistors with
+crossed corner, with 0.84 mV at worst (fast transistors with
 high-resistance poly). ``comp_bow`` is run at
 -40 C and 85 C at every locked corner, so that ss_cold at 85 C holds the
 crossing of the first column.
@@ -499,7 +533,7 @@ sink's diode, the sink and the sink's cascode (``.noise`` contributions at
 tt). The sink's gate line carries no filter, because a filtered line held
 ref's kick for over 100 ns (section 1.3), and the sink runs in weak
 inversion for range B's headroom, where its noise per unit current is
-highest. This leaves the model's SNDR about 0.6 dB above 50 dB at ff_hot.
+highest. This leaves the model's SNDR about 1 dB above 50 dB at ff_hot.
 
 **Adder cells at the slow corner.** With the stock flow's adder mapping
 (the PDK's half- and full-adder cells), the path from dout through the
@@ -675,13 +709,11 @@ the latch's start, and sample 13 now bows 0.17 code (``comp_offset`` at tt,
 20 samples, 2026-12-20). ``comp_decision`` still starts its latch from the
 nodeset.
 
-**Trip moves with the previous decision.** Started from a high decision in
-place of a low one, the comparator's trip is 0.98 mV higher at tt, 85 C and
+**Trip moved with the previous decision.** Started from a high decision in
+place of a low one, the comparator's trip was 0.98 mV higher at tt, 85 C and
 a held level of 1.834 V, and 1.25 mV higher in mismatch sample 13 at
-0.559 V (hand runs of the ``comp_offset`` deck, 2026-12-20). The latch keeps
-the previous decision until the next comparison, so in the channel this
-shift is about one LSB. No row measures it yet, and it stands in
-``signoff/pending``.
+0.559 V (hand runs of the ``comp_offset`` deck, 2026-12-20). Its cause and
+repair are in section 2.3.
 
 **Band search in comp_decision.** ``comp_decision`` bisected each trip in
 14 or 12 fixed passes, 120 transients a run. Each search now aims at the

@@ -244,3 +244,8 @@ the test or run that covers it in this project.
      - serious
      - The sink's gate line carries 20 pF.
      - ``frontend_step``, every corner.
+   * - D12
+     - The NOR latch's load on the StrongARM outputs followed its decision, so the next trip moved about 1 mV.
+     - serious
+     - Two equal inverters a side before the NOR latch. The model carries the memory.
+     - ``model`` bench, trip_memory and sndr.

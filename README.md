@@ -27,7 +27,7 @@ ibias ─► BIAS ─► buffer, comparator, DAC
 | geode_bias | `circuits/geode_bias.sp` | | NMOS mirrors from the bench current, filtered gate line |
 | geode_buffer | `circuits/geode_buffer.sp` | `layout/geode_buffer.tcl` | PMOS then NMOS follower, cascoded bias currents, NMOS follower in deep n-well |
 | geode_th | `circuits/geode_th.sp` | `layout/geode_th.tcl` | NMOS switch, half-size anti-phase dummy, MIM hold capacitor |
-| geode_comp | `circuits/geode_comp.sp` | `layout/geode_comp.tcl` | PMOS-input preamplifier, StrongARM latch, NOR latch, level-down inverter |
+| geode_comp | `circuits/geode_comp.sp` | `layout/geode_comp.tcl` | PMOS-input preamplifier, StrongARM latch, two inverters a side, NOR latch, level-down inverter |
 | geode_dac | `circuits/geode_dac.sp` | | 36 level shifters, 31 unary and 5 binary cells, half-scale sink, res_high_po load |
 | geode_channel | `circuits/geode_channel.sp` | | the five blocks joined, with wire loads between them |
 | geode_search | `rtl/geode_search.sv` | `flow/run_flow.py` | neighbour multi-step search, reset synchroniser and code decode |
@@ -44,9 +44,9 @@ that every bench and the co-simulation wrapper take from
 
 The real-number model in `model/` carries the buffer's gain, shift, cubic
 term and pole, the track-and-hold's pedestal and kT/C, the comparator's trip
-curve and the DAC's 1024 levels, each taken at the same corner from the
-extracted drawings, and the noise of each block as an estimate from
-`.noise`. The `model` bench characterises the blocks and runs the model's
+curve and its shift after a high decision, and the DAC's 1024 levels, each
+taken at the same corner from the extracted drawings, and the noise of each
+block as an estimate from `.noise`. The `model` bench characterises the blocks and runs the model's
 records, and the `agreement` bench does the same beside a co-simulated
 transistor record at the range ends and midscale, so that the model is held
 against the transistors at every corner. The controller is verified through the model by the
@@ -55,8 +55,8 @@ OpenROAD flow (`flow/`). The datasheet is `doc/datasheet.rst`.
 
 ## 2 Results
 
-The figures below come from the `.ci/run` of commit ed3c4b4 on a clean clone
-on 2026-12-21 (its `signoff run signoff/geode.toml`), and the datasheet's
+The figures below come from the `.ci/run` of commit a33b612 on a clean clone
+on 2026-12-22 (its `signoff run signoff/geode.toml`), and the datasheet's
 tables come from the same run. The buffer,
 track-and-hold and comparator were simulated from their extracted drawings
 in every row that holds them, and the bias and DAC were schematics. Each
@@ -67,29 +67,30 @@ where the row names both. Rows that are missed stand in `signoff/pending`.
 |---|---|---|---|---|---|
 | Bandwidth into the comparator, range A | at least 500 MHz | 506.6 MHz | ss_cold, 85 C | extracted | yes |
 | Bandwidth into the comparator, range B | at least 500 MHz | 440.6 MHz | ss_cold, 85 C | extracted | no |
-| 300 mV step at 2 ns, held at the comparison against its settled value | at most 1 mV | 0.81 mV | ff_hot, -40 C | extracted | yes |
-| Comparator decision at 1 mV overdrive | at most 3 ns | 2.02 ns | ss_cold, 85 C | extracted | yes |
-| Trip shift after a 300 mV held step (project row) | at most 0.2 mV | 1.54 mV | ss_cold, 85 C | extracted | no (0.18 mV or less elsewhere) |
-| DC error after calibration, range A | at most 3 codes | 1.5 codes | ff_hot | transistors | yes |
-| DC error after calibration, range B | at most 3 codes | 14 codes | ff_hot | transistors | no (7.5 at tt) |
-| Offset before calibration, range A (reported) | none | 26.9 to 75.2 mV | | transistors | |
-| Offset before calibration, range B (reported) | none | 71.7 to 114.8 mV | | transistors | |
-| Sine capture SNDR, 4 MHz, 0.6 Vpp, 16 points | at least 48 dB | 52.0 dB | tt | transistors | yes |
-| Sine capture, largest distance from the fitted sine | at most 4 codes | 1.19 codes | tt | transistors | yes |
+| 300 mV step at 2 ns, held at the comparison against its settled value | at most 1 mV | 0.80 mV | ff_hot, -40 C | extracted | yes |
+| Comparator decision at 1 mV overdrive | at most 3 ns | 2.06 ns | ss_cold, 85 C | extracted | yes |
+| Trip shift after a 300 mV held step (project row) | at most 0.2 mV | 0.211 mV | ff_hot, -40 C | extracted | no (0.19 mV or less elsewhere) |
+| DC error after calibration, range A | at most 3 codes | 2 codes | ff_hot | transistors | yes |
+| DC error after calibration, range B | at most 3 codes | 13.5 codes | ff_hot | transistors | no (7.75 at tt) |
+| Offset before calibration, range A (reported) | none | 25.1 to 75.2 mV | | transistors | |
+| Offset before calibration, range B (reported) | none | 71.7 to 113.0 mV | | transistors | |
+| Sine capture SNDR, 4 MHz, 0.6 Vpp, 16 points | at least 48 dB | 54.3 dB | tt | transistors | yes |
+| Sine capture, largest distance from the fitted sine | at most 4 codes | 1.08 codes | ff_hot | transistors | yes |
 | Power from the 5 V supply during capture | at most 6 mW | 5.86 mW | tt | transistors | yes |
 | DAC DNL, range A | at most 1 LSB | 0.68 LSB | sample 11 | schematic | yes |
 | DAC DNL, range B | at most 1 LSB | 0.44 LSB | sample 8 | schematic | yes |
 | DAC INL, range A (stretch) | at most 2 LSB | 0.95 LSB | sample 8 | schematic | yes |
 | DAC INL, range B (stretch) | at most 2 LSB | 1.69 LSB | sample 11 | schematic | yes |
-| Held against probe, end-point fit (project row) | at most 1 code | 14.1 codes | ff_hot, 85 C | extracted | no (range A 0.7 or less) |
+| Held against probe, end-point fit (project row) | at most 1 code | 14.0 codes | ff_hot, 85 C | extracted | no (range A 0.7 or less) |
 | ref settled at the next strobe (project row) | at most 0.25 LSB | 2.87 LSB | ff_hot | schematic | no |
-| Comparator trip bow across a range (project row) | at most 0.3 code | 0.077 code | tt, 85 C | extracted | yes |
-| Comparator trip bow, 20 mismatch samples (project row) | at most 0.3 code | 0.33 code | sample 5 | extracted | no |
-| Comparator offset, 20 mismatch samples (printed) | none | 2.19 to 17.6 mV | | extracted | |
-| Model SNDR, 4 MHz sine, one period of 1024 points with first_rung 1 and n_comp 1, estimated noise | at least 50 dB | 50.56 dB | ff_hot | model | yes |
-| Model SFDR, same record (stretch) | at least 58 dB | 62.9 dB | ff_hot | model | yes |
-| Model against transistors, codes at the calibration points and midscale | at most 3 codes | 3 codes | ff_hot | model, transistors | yes |
+| Comparator trip bow across a range (project row) | at most 0.3 code | 0.050 code | ff_hot, -40 C | extracted | yes |
+| Comparator trip bow, 20 mismatch samples (project row) | at most 0.3 code | 0.44 code | sample 13 | extracted | no |
+| Comparator offset, 20 mismatch samples (printed) | none | 0.80 to 21.1 mV | | extracted | |
+| Model SNDR, 4 MHz sine, one period of 1024 points with first_rung 1 and n_comp 1, estimated noise | at least 50 dB | 50.96 dB | ff_hot | model | yes |
+| Model SFDR, same record (stretch) | at least 58 dB | 62.5 dB | ff_hot | model | yes |
+| Model against transistors, codes at the calibration points and midscale | at most 3 codes | 3 codes | ss_cold | model, transistors | yes |
 | Noise estimate, root sum of squares of four terms (printed) | none | 0.52 to 0.60 mV | | model | |
+| Comparator trip shift after a high decision, carried by the model (printed) | none | -0.003 to 0 mV | | extracted | |
 | Failed checks of the logic bench | 0 | 0 | | logic simulation | yes |
 | Unknown outputs in the reset test | 0 | 0 | | Icarus | yes |
 | Worst slack, slow and fast corners, 5% derate | at least 0 ns | 0.136 and 0.130 ns | | stock flow | yes |
@@ -97,13 +98,15 @@ where the row names both. Rows that are missed stand in `signoff/pending`.
 
 The drawn blocks each pass their own configuration: DRC has no error, LVS
 matches, and their own rows give a track-and-hold bandwidth of at least
-2185 MHz, a comparator decision of at most 2.23 ns, and a buffer bandwidth
+2185 MHz, a comparator decision of at most 1.63 ns, and a buffer bandwidth
 into 150 fF of 568 MHz at ff_hot, which misses the buffer's 600 MHz share
-and is listed. The model's SNDR stands 0.56 dB above its limit at ff_hot,
-where the DAC's noise at ref (0.41 mV) is the largest term, and it rises to
-52.7 and 54.4 dB at ff_hot when each decision is the majority of 3 and 9
-comparisons. The whole run took 39 min 59 s on 8 cores and 275.5 CPU
-minutes, against a budget of 30 minutes and 180 CPU minutes. In the run of
+and is listed. The model's SNDR stands 0.96 dB above its limit at ff_hot,
+with the comparator's measured memory carried and the DAC's noise at ref
+(0.41 mV) the largest term, and it rises to 52.4 and 54.3 dB at ff_hot when
+each decision is the majority of 3 and 9 comparisons. The whole run took
+60 min 11 s on 8 cores and 403.8 CPU minutes, its first 10 minutes beside
+another run on the same machine, against a budget of 30 minutes and
+180 CPU minutes. In the run of
 commit bf427b8 the 20 transient samples of the DAC's linearity bench used
 112 of its 319.7 CPU minutes. The miss stands in `signoff/pending`.
 
