@@ -153,6 +153,17 @@ proc hang {names y} {
     foreach name $names {shift $name 0 [expr {$y - $top}]}
 }
 
+# a pair mirrored about the axis, well_gap plus twice extra apart, its top at y
+proc mirror_pair {base type w l nf y {extra 0}} {
+    global well_gap
+    mos ${base}_held $type -50 0 $w $l $nf
+    mos ${base}_ref  $type  50 0 $w $l $nf
+    set offset [expr {([width_of ${base}_held] + $well_gap) / 2.0 + $extra}]
+    shift ${base}_held [expr {50 - $offset}] 0
+    shift ${base}_ref  [expr {$offset - 50}] 0
+    hang [list ${base}_held ${base}_ref] $y
+}
+
 proc lowest {names} {
     set bottom 1e9
     foreach name $names {
@@ -357,12 +368,7 @@ hang pre_pair [expr {[lowest {tail diode}] - $row_gap}]
 
 # cascodes, each in its own well
 lassign [sized cascode] w l nf
-mos casc_held pfet -50 0 $w $l $nf
-mos casc_ref  pfet  50 0 $w $l $nf
-set offset [expr {([width_of casc_held] + $well_gap) / 2.0}]
-shift casc_held [expr {50 - $offset}] 0
-shift casc_ref  [expr {$offset - 50}] 0
-hang {casc_held casc_ref} [expr {[lowest pre_pair] - $row_gap}]
+mirror_pair casc pfet $w $l $nf [expr {[lowest pre_pair] - $row_gap}]
 
 # loads, side by side
 lassign [sized load] w l
@@ -388,30 +394,15 @@ hang latch_pair [expr {[lowest switch] - $row_gap}]
 
 # cross-coupled pmos, mirrored about the axis
 lassign [sized cross_p] w l nf
-mos cross_p_held pfet -50 0 $w $l $nf
-mos cross_p_ref  pfet  50 0 $w $l $nf
-set offset [expr {([width_of cross_p_held] + $well_gap) / 2.0 + 1.5}]
-shift cross_p_held [expr {50 - $offset}] 0
-shift cross_p_ref  [expr {$offset - 50}] 0
-hang {cross_p_held cross_p_ref} [expr {[lowest latch_pair] - $row_gap}]
+mirror_pair cross_p pfet $w $l $nf [expr {[lowest latch_pair] - $row_gap}] 1.5
 
 # cross-coupled nmos with the resets: node reset, output reset, cross device
 lassign [sized cross_n] w l nf
-mos cross_n_held nfet -50 0 [expr {3 * $w}] $l 3
-mos cross_n_ref  nfet  50 0 [expr {3 * $w}] $l 3
-set offset [expr {([width_of cross_n_held] + $well_gap) / 2.0}]
-shift cross_n_held [expr {50 - $offset}] 0
-shift cross_n_ref  [expr {$offset - 50}] 0
-hang {cross_n_held cross_n_ref} [expr {[lowest {cross_p_held cross_p_ref}] - $row_gap}]
+mirror_pair cross_n nfet [expr {3 * $w}] $l 3 [expr {[lowest {cross_p_held cross_p_ref}] - $row_gap}]
 
 # output buffers, mirrored, the first inverter's finger inside
 lassign [sized first_p] w l nf
-mos buf_p_held pfet -50 0 [expr {3 * $w}] $l 3
-mos buf_p_ref  pfet  50 0 [expr {3 * $w}] $l 3
-set offset [expr {([width_of buf_p_held] + $well_gap) / 2.0}]
-shift buf_p_held [expr {50 - $offset}] 0
-shift buf_p_ref  [expr {$offset - 50}] 0
-hang {buf_p_held buf_p_ref} [expr {[lowest {cross_n_held cross_n_ref}] - $row_gap}]
+mirror_pair buf_p pfet [expr {3 * $w}] $l 3 [expr {[lowest {cross_n_held cross_n_ref}] - $row_gap}]
 
 lassign [sized first_n] w l nf
 mos buf_n_held nfet -50 0 [expr {3 * $w}] $l 3
