@@ -3,12 +3,11 @@ model_memory -- comparator trip after a real high or low decision
 * model_memory.sp -- one trial comparison after a real earlier comparison
 * ==============================================================================
 
-* Two triggers. The first comparison is made with ref moved by lead from its
-* trial level, so that it decides firmly to one side; ref then returns to
-* the trial level through the DAC's resistor and capacitance, as after a
-* code step, and the second comparison is the trial. held stays at one
-* level. The driver in model/model_bench.py bisects ref_level for each sign
-* of lead, and the trip's difference between the two is the memory.
+* The first trigger's comparison is made with ref moved by lead, so that it
+* decides firmly to one side. ref returns to ref_level through the DAC's
+* resistor and capacitance, as after a code step, before the trial at the
+* second trigger. model/model_bench.py brackets ref_level for each sign of
+* lead.
 
 .include $ROOT/benches/comp_harness.sp
 
@@ -25,8 +24,8 @@ model_memory -- comparator trip after a real high or low decision
 .param lead_end     = {2n + t_compare + 6n}
 ILEAD 0 ref pwl(0 {lead/6.7k} {lead_end} {lead/6.7k} {lead_end + 0.1n} 0)
 
-* The trial's trip is judged to a few uV while the memory is about 1 mV, so
-* the charge balance of the latch's regeneration is solved closely.
+* The trip is bracketed to 10 uV, so the latch's regeneration is solved
+* closely.
 .options reltol=1e-5
 .ic v(xcomp.decision)=0
 

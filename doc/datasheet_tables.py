@@ -133,8 +133,8 @@ def electrical(tables, specs, run):
             if spec.get("stretch") and "max" not in spec and "min" not in spec:
                 worst = f"{entry['Least']} to {entry['Greatest']} {entry['Unit']}".strip()
             status = re.sub(r" on the \w+", "", entry["Status"])
-            rows.append([row_text(spec, entry["Row"]), entry["Limit"] or "printed", worst, entry["Where"],
-                         source(config, spec), status])
+            rows.append([row_text(spec, entry["Row"]), entry["Limit"] or "printed", worst,
+                         entry["Where"], source(config, spec), status])
     lines = paragraph(f"The rows below are those of every configuration in ``signoff/``, as "
                       f"{run} printed them. Each gives its limit, its worst figure and where "
                       "it fell, and whether the figure comes from the model, a schematic, an "

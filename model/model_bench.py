@@ -139,7 +139,10 @@ def echoed(text, name):
     values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
     if len(values) != 1:
         raise BenchError(f"{name}: expected one printed value, found {len(values)}")
-    value = float(values[0])
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise BenchError(f"{name}: unreadable value {values[0]}") from None
     if not math.isfinite(value):
         raise BenchError(f"{name} is not finite ({values[0]})")
     return value
@@ -176,22 +179,6 @@ def sampled_buffer_noise(folder):
     return math.sqrt(np.trapezoid((density * weight) ** 2, frequency))
 
 
-def measures(text, names):
-    """Values of a plain deck's .meas lines, each printed once and finite."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.MULTILINE)
-        if len(found) != 1:
-            raise BenchError(f"{name}: expected one measure, found {len(found)}")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise BenchError(f"{name}: unreadable measure {found[0]}") from None
-        if not math.isfinite(values[name]):
-            raise BenchError(f"{name} is not finite ({found[0]})")
-    return values
-
-
 class MemorySearch:
     """Trip in ref of a trial comparison after a real earlier one.
 
@@ -221,7 +208,7 @@ class MemorySearch:
         deck.write_text(self.base + f".param ref_level = {reference:.9f}\n.end\n")
         text = run(deck.stem, self.folder, composed=True)
         names = MEMORY_MEASURES + tuple(f"q{k}" for k in range(len(MEMORY_Q_TIMES_NS)))
-        values = measures(text, names)
+        values = {name: echoed(text, name) for name in names}
         earlier = values["dout_first"] > 0.5 * self.vccd
         if check and earlier != (self.lead < 0.0):
             raise BenchError(f"{deck.name}: the earlier comparison at ref "
@@ -236,7 +223,7 @@ class MemorySearch:
     def trip(self, aim):
         """Trip offset, held less ref as read at clk, from the two closest trials.
 
-        Held moves by up to 0.1 mV from run to run at -40 C with the time
+        Held moves by about 0.1 mV from run to run at -40 C with the time
         steps taken, and the comparator follows the held of its own run, so
         each trial's offset is taken from its own held."""
         below, above = self.trial(aim - MEMORY_WINDOW), self.trial(aim + MEMORY_WINDOW)
@@ -322,8 +309,7 @@ def characterise(folder):
     references, offsets = trip[:5, 0], trip[:5, 1]
     trip_curve, trip_slope, trip_v = np.polyfit(references - vofs, offsets, 2)
 
-    # fe at the range's centre as the front end gives it; the static trip
-    # curve, in r = ref - vofs, aims each search
+    # searches at fe of the range's centre, aimed by the static trip curve
     def trip_at(held):
         return held - np.polyval([trip_curve, trip_slope, trip_v], held - vofs)
 

@@ -78,6 +78,8 @@ def test_echoed_value_is_read_once():
         echoed("pole_hz = \n", "pole_hz")
     with pytest.raises(BenchError):
         echoed("pole_hz = nan\n", "pole_hz")
+    with pytest.raises(BenchError):
+        echoed("pole_hz = fast\n", "pole_hz")
 
 
 @pytest.mark.parametrize("value", [-1e-4, 0.0, math.nan, math.inf])
